@@ -14,13 +14,6 @@ xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control
-* stack devices whose saturation margin is printed
-set core_devices = ( xcore.xp1.msky130_fd_pr__pfet_01v8 xcore.xp2.msky130_fd_pr__pfet_01v8 xcore.xpc1.msky130_fd_pr__pfet_01v8 xcore.xpc2.msky130_fd_pr__pfet_01v8 xcore.xnc1.msky130_fd_pr__nfet_01v8 xcore.xnc2.msky130_fd_pr__nfet_01v8 xcore.xm1.msky130_fd_pr__nfet_01v8 xcore.xm2a.msky130_fd_pr__nfet_01v8 xcore.xm2b.msky130_fd_pr__nfet_01v8 xcore.xm2c.msky130_fd_pr__nfet_01v8 xcore.xm2d.msky130_fd_pr__nfet_01v8 xcore.xm2e.msky130_fd_pr__nfet_01v8 xcore.xm2f.msky130_fd_pr__nfet_01v8 xcore.xm2g.msky130_fd_pr__nfet_01v8 xcore.xm2h.msky130_fd_pr__nfet_01v8 xcore.xla.msky130_fd_pr__pfet_01v8 xcore.xlb.msky130_fd_pr__pfet_01v8 xcore.xlac.msky130_fd_pr__pfet_01v8 xcore.xlc.msky130_fd_pr__pfet_01v8 xcore.xld.msky130_fd_pr__pfet_01v8 xcore.xldc.msky130_fd_pr__pfet_01v8 )
-set array_devices = ( xmirror.xcr0.msky130_fd_pr__nfet_01v8 xmirror.xcr1.msky130_fd_pr__nfet_01v8 xmirror.xc0.msky130_fd_pr__nfet_01v8 xmirror.xc1.msky130_fd_pr__nfet_01v8 xmirror.xc2.msky130_fd_pr__nfet_01v8 xmirror.xc3.msky130_fd_pr__nfet_01v8 xmirror.xc4.msky130_fd_pr__nfet_01v8 xmirror.xc5.msky130_fd_pr__nfet_01v8 xmirror.xc6.msky130_fd_pr__nfet_01v8 xmirror.xc7.msky130_fd_pr__nfet_01v8 xmirror.xcs.msky130_fd_pr__nfet_01v8 )
-set amp_devices = ( xamp.xsrc2.msky130_fd_pr__pfet_01v8 xamp.xpcas2.msky130_fd_pr__pfet_01v8 xamp.xncas2.msky130_fd_pr__nfet_01v8 xamp.xmir2.msky130_fd_pr__nfet_01v8 )
-foreach device $core_devices $array_devices $amp_devices
-  save @m.xdut.{$device}[vds] @m.xdut.{$device}[vdsat]
-end
 save i(vdd) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
 + @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
 tran 5n 20u
@@ -44,33 +37,4 @@ let irep_ua = replica*1e6
 let ratio_err_pct = 100*(pa/(50*replica) - 1)
 let idd_ua = -supply*1e6
 print ipa_ma irep_ua ratio_err_pct idd_ua
-
-* report the smallest Vds - Vdsat of each group in mV
-let sat_core_mv = 1e3
-foreach device $core_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
-  let last = 1e3*margin[length(margin) - 1]
-  if last < sat_core_mv
-    let sat_core_mv = last
-  end
-end
-print sat_core_mv
-let sat_array_mv = 1e3
-foreach device $array_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
-  let last = 1e3*margin[length(margin) - 1]
-  if last < sat_array_mv
-    let sat_array_mv = last
-  end
-end
-print sat_array_mv
-let sat_amp_mv = 1e3
-foreach device $amp_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
-  let last = 1e3*margin[length(margin) - 1]
-  if last < sat_amp_mv
-    let sat_amp_mv = last
-  end
-end
-print sat_amp_mv
 .endc

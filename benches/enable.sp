@@ -14,12 +14,12 @@ xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control
-save v(en) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa)
+save v(en) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
 tran 2n 30u 0 4n
 
-* hand the waveforms to the settling measurement
+* hand the waveforms to the settling and peak measurement
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata enable.txt v(en) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa)
+wrdata enable.txt v(en) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
 .endc

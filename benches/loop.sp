@@ -14,11 +14,11 @@ ren en_drive en 1k
 
 * the analog top, wired as in bias_top but with the gate line broken
 xctrl vdd 0 en en_on en_off bias_ctrl
-xcore vdd 0 en_on en_off iarr icas iamp bias_core
+xcore vdd 0 en_on en_off iarr icas iamp run run_b bias_core
 xmirror vdd 0 en_on en_off iarr icas outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
 + refn bias_mirror
 xreplica vdd 0 en_on en_off gate_replica sense refn bias_replica
-xamp vdd 0 en_on en_off iamp sense refn gate bias_amp
+xamp vdd 0 run run_b iamp sense refn gate bias_amp
 xmux vdd 0 en_on en_off sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_testmux
@@ -30,11 +30,30 @@ cw_iamp iamp 0 30f
 cw_refn refn 0 20f
 cw_sense sense 0 10f
 cw_gate gate 0 40f
+cw_outi0 outi0 0 15f
+cw_outi1 outi1 0 15f
+cw_outi2 outi2 0 15f
+cw_outi3 outi3 0 15f
+cw_outi4 outi4 0 15f
+cw_outi5 outi5 0 15f
+cw_outi6 outi6 0 15f
+cw_outi7 outi7 0 15f
 
 * double injection: a series voltage and a shunt current at the break
 vprobe gate_replica gate dc 0 ac {probe_volts}
 iprobe 0 gate_replica dc 0 ac {probe_amps}
 
+* start the operating point in the enabled state, from the dc bench's node voltages
+* Without these, op reaches the working point only through gmin stepping or the
+* transient fallback.
+.nodeset v(xcore.vbn)=0.75 v(xcore.vcn)=0.95 v(iarr)=0.77 v(icas)=1.06 v(iamp)=0.86
+.nodeset v(gate)=0.67 v(gate_replica)=0.67 v(sense)={vdd-0.04} v(refn)={vdd-0.04} v(xamp.mir)=0.65
+.nodeset v(en_on)={vdd} v(run)={vdd} v(run_b)=0 v(xcore.fb)={vdd}
+
+* allow Newton more iterations from the nodesets
+* Op takes 30 to 60 iterations from these values, but up to 120 when any of them
+* is moved by 25 mV, which is past the default limit of 100.
+.option itl1=500
 
 .control
 save v(gate) v(gate_replica) i(vprobe) i(vipa)

@@ -28,8 +28,8 @@ xpcas1 mir vbpc fold1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=1
 xpcas2 GATE vbpc fold2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xpcas1
 xncas1 mir IAMP low1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; low vdsat for GATE swing
 xncas2 GATE IAMP low2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xncas1
-xmir1 low1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; small gate area for the mirror pole
-xmir2 low2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; matches xmir1
+xmir1 low1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 18 um2 keeps its offset small against the sense drop
+xmir2 low2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; matches xmir1
 
 * Kick the pfet bias lines after EN rises
 * The diode branches alone need microseconds to pull vbp and vbpc down from
@@ -55,12 +55,11 @@ xholdm1 hold1 mir hold2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd
 xholdm2 hold2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stacked to stay off at 0.65 V
 
 * Compensate the gate line
-xcomp GATE VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; about 90 fF, phase margin above 45 deg at 125 C
+xcomp GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.45 pF, phase margin above 50 deg with the larger sense pole and mirror
 
 * Clamp in power-down
 * The fold nodes clamp high to keep the tail near its operating point, which
 * saves the start from recharging the input pair capacitance.
-xclbn IAMP EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp
 xclmir mir EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp
 xclbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp
 xclbpc vbpc EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp

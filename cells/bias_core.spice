@@ -1,19 +1,17 @@
 * Constant-gm bias core
-.subckt bias_core VDD VSS EN EN_B IARR ICAS IAMP
+.subckt bias_core VDD VSS EN EN_B IARR ICAS IAMP RUN RUN_B
 
 * Multi-finger devices count 0.29 um outer and 0.58 um shared inner diffusions.
 
 * mirror the R-branch diode
-xp1 p1s vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; W/L 36 keeps VBP high enough at ss_hot, 900 um2 for pair matching
-xp2 p2s vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; R-branch diode, same device as xp1
-xpc1 p1c vcp p1s VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 ; wide for about 0.1 V Vdsat when hot
-xpc2 p2c vcp p2s VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 ; same as xpc1
+xp1 p1c vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; W/L 36 keeps VBP high enough at ss_hot, 900 um2 for pair matching
+xp2 p2c vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; R-branch diode, same device as xp1
 
 * open the branches in power-down
 * VBN sits too high for an nfet alone at 1.62 V, so the M1 branch gets a transmission gate.
-xsw1 vbn EN_B p1c VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low drop at 20 uA
-xsw1n p1c EN vbn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low drop at 20 uA
-xsw2 p2c EN vbp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low drop at 20 uA
+xsw1 vbn EN_B p1c VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16 ; low drop at 20 uA
+xsw1n p1c EN vbn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16 ; low drop at 20 uA
+xsw2 p2c EN vbp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16 ; low drop at 20 uA
 
 * set the constant-gm point
 xnc1 vbn vcn n1d VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.6 ; wide for a low Vdsat under VBP at ss_hot
@@ -33,82 +31,115 @@ xr3 nr2 nr3 VSS sky130_fd_pr__res_high_po w=5.73 l=31.4 ; segment, same as xr1
 xr4 nr3 nr4 VSS sky130_fd_pr__res_high_po w=5.73 l=31.4 ; segment, same as xr1
 xr5 nr4 nr5 VSS sky130_fd_pr__res_high_po w=5.73 l=31.4 ; segment, same as xr1
 xr6 nr5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=31.4 ; segment, same as xr1
-cw_vbp vbp VSS 60f ; estimated wire load
-cw_vbn vbn VSS 30f ; estimated wire load
 
 * bias the cascodes
-* Each cascode gate is a diode at the cascode current density stacked on a resistor,
-* so the main drains follow I R across corners like the overdrives do.
-xpb pbs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=5 nf=2 ad=13.05 as=13.05 pd=46.16 ps=91.16 ; quarter unit, 2.5 uA
-xpcb vcn vcp pbs VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode
-xma vcn vcn nb VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; current density of xnc1
-xrb nb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=113 ; 106 kOhm puts the M1 and M2 drains near 2.5 I R
-xnb vcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=7 ad=1.232 as=1.232 pd=9.08 ps=9.08 ; quarter copy of xm1, 2.5 uA
-xmc vcp vcp pc VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; current density of xpc1
-xrc VDD pc VSS sky130_fd_pr__res_high_po w=0.35 l=79 ; 74 kOhm puts the pfet drains 1.7 I R below VDD
-cw_vcp vcp VSS 40f ; estimated wire load
-cw_vcn vcn VSS 30f ; estimated wire load
+* The cascode gate is a diode at the cascode current density stacked on a resistor,
+* so the M1 and M2 drains follow I R across corners like the overdrives do.
+xpb vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=5 nf=2 ad=10.44 as=10.44 pd=36.58 ps=73.16 ; two unit fingers, 2 uA
+xma vcn vcn nb VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32 ; current density of xnc1
+xrb nb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=152 ; 142 kOhm puts the M1 and M2 drains near 2.5 I R
 
 * copy the diode into the legs
-xla las vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
-xlb las vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
-xlac IARR vcp las VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.6 ; cascode
-* ICAS feeds the mirror's cascode bias, which sits near 1.2 V at ss_hot, too
-* high for a cascoded leg at 1.62 V. Its leg goes without a cascode.
+xla IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
+xlb IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
 xlc ICAS vbp VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=5 nf=5 ad=26.1 as=26.1 pd=110.9 ps=110.9 ; half unit for ICAS, same length as xp2
-xld lds vbp VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=5 nf=5 ad=26.1 as=26.1 pd=110.9 ps=110.9 ; half unit for IAMP, same length as xp2
-xldc IAMP vcp lds VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 ; cascode
+xld IAMP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=5 nf=5 ad=26.1 as=26.1 pd=110.9 ps=110.9 ; half unit for IAMP, same length as xp2
 
 * clamp the gate lines in power-down
-xcbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lifts the VBP line within 0.2 us
-xccp vcp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
-xcbn vbn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
-xccn vcn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
+xcbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
+xcbn vbn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+xcia IAMP EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears IAMP, which the amplifier no longer holds before the release
+xccn vcn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
 
 * restart from zero current
 * A copy of the core pfet current holds sz high against a weak pull-down. When the
-* core sits at zero or in a starved low-current state, sz falls and the kick below
-* pulls VBP and VCP down. The check is static and costs about 0.7 uA.
-xsp sz vbp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=5 nf=2 ad=9.28 as=9.28 pd=33.16 ps=65.16 ; 0.18 unit, trips near 4 uA of core current
-xsn1 sz EN sn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn2 sn1 EN sn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn3 sn2 EN sn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn4 sn3 EN sn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn5 sn4 EN sn5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn6 sn5 EN sn6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn7 sn6 EN sn7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
-xsn8 sn7 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+* core sits at zero or in a starved low-current state, sz falls and sets the fast
+* start again, which also starts the core on a supply ramp with EN tied to VDD.
+* The check is static and costs about 0.7 uA.
+xsp sz vbp VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 nf=2 ad=1.856 as=1.856 pd=7.56 ps=13.96 ; short copy at 0.18 of the unit W/L, trips at a few uA of core current
+xsne sz EN sn0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
+xsn1 sn0 VDD sn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn2 sn1 VDD sn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn3 sn2 VDD sn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn4 sn3 VDD sn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn5 sn4 VDD sn5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn6 sn5 VDD sn6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn7 sn6 VDD sn7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xsn8 sn7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; eight in series, about 0.7 uA
+xcsn VSS sn0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the charge of sz at the enable edge
+xcsz VSS sz VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds sz below VDD at the enable edge
 xss sz EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; set in power-down
-xsip sx sz VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
-xsin sx sz VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter
-xsia vbp sx ska VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; kick on VBP
-xsib vcp sx ska VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; kick on VCP
-xsig ska fb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; idle while the fast start runs
 
 * speed up the enable
 * fs is set in power-down and falls once VBN passes the constant-gm point of a
 * quarter-scale replica (xfd against xf2 and xfrr). The replica supply then opens,
-* so nothing draws current after the release.
-xfr fs EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set
-xfd fs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=7 ad=1.232 as=1.232 pd=9.08 ps=9.08 ; quarter copy of xm1
+* so nothing draws current after the release. The replica devices are L = 2, since
+* the channel charge of an L = 7 copy pumped fs and fg above VDD as VBN rose.
+xfr2 fs sz VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; re-arms the start while the core is starved
+xfr fs EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; set
+xfd fs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.21 l=2 ad=0.3509 as=0.3509 pd=3 ps=3 ; quarter of xm1 in W/L
 xft fsup fb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica supply
-xfgp fg EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge
 xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror
 xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror
-xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=34 l=7 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; quarter copy of M2
-xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47 ; 44.5 kOhm, four times R
+xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=9.68 l=2 nf=2 ad=2.8072 as=2.8072 pd=10.84 ps=20.52 ; quarter of M2 in W/L
+xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=115 ; sets the release a little before the working point
+xcfs VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds fs below VDD against the replica's channel charge
 xfip fb fs VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
 xfin fb fs VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter
 
-* kick the lines while fs is high
-xfea vbp EN fa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
-xfa fa fs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls VBP down
-xfeb vcp EN fb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
-xfb fb2 fs VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls VCP down
-xfce fcs EN VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
-xfn fcs fs vbn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; follower lifts VBN
-xfc fcs fs vcn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower lifts VCN
-xfie fis EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch
-xfi IARR fb fis VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 65 uA into the array line
+* signal the running core
+xrbp RUN_B fb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the amplifier's clamps
+xrbn RUN_B fb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the amplifier's clamps
+xrp RUN RUN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; amplifier enable
+xrn RUN RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; amplifier enable
+xcrn VSS RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the feedthrough of RUN_B while RUN is high
+xcrp VDD RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the feedthrough of RUN_B while RUN is low
+
+* gate the start phase
+* The gates are inverters whose pull-up runs from a logic line, so no stack
+* leaves a floating node to take channel charge at an edge.
+xgp start fb EN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; start is EN while fb is low
+xgn start fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clear after the release
+xgc start EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clear in power-down
+xgip start_b start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
+xgin start_b start VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter
+xhp slew ks start VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slew is start while ks is low
+xhn slew ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clear once the core conducts
+xhc slew start_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clear outside the start
+
+* kick the lines until the release
+xfa vbp slew VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slews VBP while the core is starved
+xfw vbp start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few uA on to the release
+xfc vcn start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts VCN
+xfj ICAS start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts the array cascode bias
+xfn vbn vbp start VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96 ; lifts VBN with a copy of the core current
+
+* hold the current lines at VSS during the slew
+* The legs draw their channel charge out of IARR and IAMP as VBP falls, so
+* followers from a diode one threshold up keep both from dipping below VSS. They
+* turn off long before either line reaches its working level.
+xig ig start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few uA into the diode
+xid ig ig VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode
+xic ig start_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clear outside the start
+xif VDD ig IARR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower on IARR
+xif2 VDD ig IAMP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; follower on IAMP
+
+* sense the first core current
+* A short copy of the core pfet turns on before the L = 5 devices do, so ks rises
+* while VBP is still above its working level and ends the slew.
+xkp ks vbp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64 ; fast detector
+xcks VSS ks VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds ks above VSS at the enable edge
+xkc ks EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clear in power-down
+xke ks start kn0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only during the start
+xkn1 kn0 VDD kn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four in series, about 1.4 uA
+xkn2 kn1 VDD kn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four in series, about 1.4 uA
+xkn3 kn2 VDD kn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four in series, about 1.4 uA
+xkn4 kn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four in series, about 1.4 uA
+
+* tie the inner nodes in power-down
+xtc1 p1c EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp
+xtc2 p2c EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp
+xtn1 n1d EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+xtn2 n2d EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
 
 .ends bias_core

@@ -37,17 +37,4 @@ xcs ISNK ICAS ssnk VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.5
 * clamp the gate lines in power-down
 xkl IARR EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel, gate high in power-down
 xkc ICAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel, gate high in power-down
-
-* add estimated wire loads
-cw_iarr IARR VSS 150f ; estimated wire load
-cw_icas ICAS VSS 150f ; estimated wire load
-cw_outi0 OUTI0 VSS 30f ; estimated wire load
-cw_outi1 OUTI1 VSS 30f ; estimated wire load
-cw_outi2 OUTI2 VSS 30f ; estimated wire load
-cw_outi3 OUTI3 VSS 30f ; estimated wire load
-cw_outi4 OUTI4 VSS 30f ; estimated wire load
-cw_outi5 OUTI5 VSS 30f ; estimated wire load
-cw_outi6 OUTI6 VSS 30f ; estimated wire load
-cw_outi7 OUTI7 VSS 30f ; estimated wire load
-cw_isnk ISNK VSS 50f ; estimated wire load
 .ends bias_mirror

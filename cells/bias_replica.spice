@@ -8,11 +8,11 @@
 xreplica SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; two 2 um PA fingers, inner drain strip
 
 * Set the sense and reference resistors
-* Each unit is 1.75 kOhm, so the 20 uA replica drops 35 mV across R_S and
+* Each unit is 2.2 kOhm, so the 20 uA replica drops 44 mV across R_S and
 * ISNK drops the same across the two R_REF units.
-xrsense VDD SENSE VSS sky130_fd_pr__res_high_po w=4 l=20.26 ; R_S, 1.75 kOhm, 81 um2 for 0.23% matching
-xrref1 VDD refmid VSS sky130_fd_pr__res_high_po w=4 l=20.26 ; R_REF unit, same as R_S
-xrref2 refmid REFN VSS sky130_fd_pr__res_high_po w=4 l=20.26 ; R_REF unit, same as R_S
+xrsense VDD SENSE VSS sky130_fd_pr__res_high_po w=4 l=25.5 ; R_S, 2.2 kOhm, 102 um2 for 0.2% matching
+xrref1 VDD refmid VSS sky130_fd_pr__res_high_po w=4 l=25.5 ; R_REF unit, same as R_S
+xrref2 refmid REFN VSS sky130_fd_pr__res_high_po w=4 l=25.5 ; R_REF unit, same as R_S
 
 * Estimate wire loads
 cw_sense SENSE VSS 20f ; estimated wire load

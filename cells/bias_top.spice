@@ -13,13 +13,13 @@
 xctrl VDD VSS EN en_on en_off bias_ctrl
 
 * reference and mirror array
-xcore VDD VSS en_on en_off iarr icas iamp bias_core
+xcore VDD VSS en_on en_off iarr icas iamp run run_b bias_core
 xmirror VDD VSS en_on en_off iarr icas outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
 + refn bias_mirror
 
 * replica loop
 xreplica VDD VSS en_on en_off GATE sense refn bias_replica
-xamp VDD VSS en_on en_off iamp sense refn GATE bias_amp
+xamp VDD VSS run run_b iamp sense refn GATE bias_amp
 
 * test multiplexer
 xmux VDD VSS en_on en_off SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8

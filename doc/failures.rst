@@ -18,7 +18,7 @@ Core headroom at ss_hot
 Start-up deadlock
    The cascode biases come from copies of the core current, so a start-up
    that injected from VBP into VBN left the nfet cascodes off. The start-up
-   now pulls VBP and VCP down instead.
+   now pulls VBP down and lifts VCN instead.
 
 Series switch acting as a follower
    An nfet series switch in the M1 branch limited VBN at ss_hot, so the fast
@@ -46,11 +46,67 @@ ICAS leg out of saturation at ss_hot
    leg has no cascode now, and the least margin of the core and its legs is
    114 mV at ss_hot.
 
-Open: fast-start latch above VDD
-   Just after EN rises, the fast-start latch node in bias_core is pushed to
-   about 2.2 V at tt and 2.4 V at ff_hot, above VDD on 1.8 V gates. A
-   buffered gate line lowered it but broke the release at ss_hot, so it was
-   not kept. This stands in signoff/pending.
+Fast-start latch above VDD
+   The fast start's followers took their gate from the latch node fs, which
+   floats high once EN rises, so the rising VBN and VCN bootstrapped it to
+   2.2 V at tt and 2.4 V at ff_hot, and fg followed through the mirror. The
+   followers are gone. Every kick and lift is now one device driven by a
+   static gate (start, slew or start_b), and fs only feeds an inverter.
+
+Channel charge of long devices
+   With the followers gone, fs and fg still rose above VDD as VBN rose. The
+   L = 7 replica draws its channel charge from its drain (the kit's models
+   give the drain 40% of it in saturation), and that drain had no path to
+   take it. The replica devices are now L = 2 and fs holds a MOS capacitor.
+   The same charge pulled the drains between the core pfets and their
+   cascodes to -2 V when VBP fell fast, and the pfet cascodes of the core
+   and its legs were removed for it. The main pfets keep about 1.1 V across
+   them, and the nfet cascodes stay.
+
+Outputs and PA at many times final after enable
+   The amplifier's kick and catch acted before the core's IAMP leg carried
+   anything, and the fast start pushed 65 uA into IARR while ICAS was at 0 V.
+   The amplifier now waits for RUN, which bias_core raises once its fast
+   start has let go. IAMP is released with EN so that the amplifier's bias is
+   ready at RUN. The fast start lifts ICAS with the core and no longer drives
+   IARR. A follower from a diode holds IARR and IAMP at VSS while the legs
+   draw their channel charge.
+
+VBP undershoot at the end of the slew
+   A strong kick slewed VBP at about 12 V/us, and the L = 5 pfets only
+   conduct in the last 0.1 V, so the release came too late and the outputs
+   overshot two to three times. A short copy of the core pfet (ks) now ends
+   the strong slew where the legs begin to conduct, a weak kick of a few uA
+   carries VBP on to the release, and a copy of the core current lifts VBN.
+
+Floating stack nodes at tens of volts
+   The eight L = 10 nfets of the starved-core check had EN on their gates,
+   and NAND stacks in the start logic had nodes between two off devices. In
+   the trapezoidal integrator these nodes rang to 14 to 16 V at the enable
+   edge. The chains now have VDD on their gates and an EN switch at the top,
+   the start logic has no stacks, and the benches integrate with Gear's
+   method. With the switch at the bottom of the chain, the nodes still rose
+   to 15 V under Gear, so it stays at the top.
+
+Power-down entry below VSS
+   Fast clamps on VBN and VCN dumped the channel charge of M2 and xma into R
+   and xrb, and the pfet clamp on VBP dumped that of the main pfets into
+   their drains, by 150 to 330 mV. The VBN and VCN clamps are now weak,
+   p1c, p2c, n1d and n2d are tied to their rails in power-down, and
+   capacitors on sn0, sz, ks and RUN take the charge of their neighbours.
+
+Core starved after a fast supply ramp
+   With EN tied to VDD the fast start is never set, and the check on sz,
+   whose copy pfet had been shortened to L = 1, let the core sit at about
+   1 uA for 8 us after a 1 us ramp at ss_hot on the extracted core (error
+   1.6%). sz low now sets fs again, so a starved core gets the whole fast
+   start on a ramp as at an enable.
+
+Replica offset after the amplifier change
+   With IAMP released at EN, the replica current's sigma over 30 samples
+   rose to 3.29% on the extracted core, over its 3% row. The amplifier's
+   mirror went from 8 to 12.5 um² (2.40% on the schematic), at a cost of
+   about 2 degrees of phase margin at 125 C.
 
 Mirror array and test multiplexer
 ---------------------------------
@@ -133,3 +189,11 @@ Compliance read on a ramp
    pin as they turned on near 1.25 V, which read as a 2.3% error at ss_cold.
    Neither is a static error. The deck now steps the outputs in 50 mV steps
    of 2 us and averages the end of each step, which gives 0.17%.
+
+Planted fault in a drawn cell
+   The first planted circuit fault drew one output unit of bias_mirror short.
+   Once bias_mirror was simulated from its extraction, the patched schematic
+   no longer reached any bench and the fault went uncaught. The circuit fault
+   now shortens R_S in bias_replica, which stays a schematic, and the short
+   unit became the layout fault, which LVS catches.
+

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Rail excursion of the bias_core nets from the waveforms that benches/overstress.sp writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+SUPPLY = "vdd"
+CORE = "xdut.xcore."
+PORTS = ["xdut.en_on", "xdut.en_off", "xdut.iarr", "xdut.icas", "xdut.iamp", "xdut.run", "xdut.run_b"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path):
+    """Names and columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    wrdata of all vectors repeats the scale as a later column, which is dropped when it equals the first.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names, rows = lines[0], lines[1:]
+    if any(is_number(name) for name in names):
+        raise MeasureError(f"{path} has no line of vector names")
+    columns = [[] for _ in names]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(row)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number in {' '.join(row)}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+
+    # drop the repeated scale, refuse any other repeated name
+    table = {names[0]: columns[0]}
+    for name, column in zip(names[1:], columns[1:]):
+        if name == names[0] and column == columns[0]:
+            continue
+        if name in table:
+            raise MeasureError(f"{path}: column {name} appears twice")
+        table[name] = column
+    time = table[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def net_name(name):
+    """Node name without the v() that an explicit wrdata list adds."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def core_nets(table):
+    """The bias_core nets among the columns: its own nodes and the nets on its ports.
+
+    Magic names unlabelled nets such as a_1200_340#, so only branch currents are
+    left out by their # suffix. Device-internal nodes start with m. and never match.
+    """
+    nets = {net_name(name): name for name in table}
+    missing = [net for net in [SUPPLY, *PORTS] if net not in nets]
+    if missing:
+        raise MeasureError(f"no column for {', '.join(missing)}")
+    inner = [net for net in nets if net.startswith(CORE) and not net.endswith("#branch")]
+    if not inner:
+        raise MeasureError(f"no {CORE}* node among the columns, so bias_core was not saved")
+    return {net: nets[net] for net in [*PORTS, *sorted(inner)]}
+
+
+def worst_excursion(table):
+    """Largest height above the supply or depth below 0 V of any core net, in volts, with its net and time."""
+    time = table[next(iter(table))]
+    supply = table[next(name for name in table if net_name(name) == SUPPLY)]
+    worst = (-math.inf, None, None)
+    for net, name in core_nets(table).items():
+        for moment, level, voltage in zip(time, supply, table[name]):
+            excursion = max(voltage - level, -voltage)
+            if excursion > worst[0]:
+                worst = (excursion, net, moment)
+    return worst
+
+
+def main(arguments):
+    path = arguments[1] if len(arguments) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."), "overstress.txt")
+    print(f"reading {path}")
+    try:
+        table = read_columns(path)
+        print(f"checking {len(core_nets(table))} bias_core nets against 0 V and {SUPPLY}")
+        volts, net, moment = worst_excursion(table)
+    except MeasureError as problem:
+        print(f"excursion.py failed: {problem}")
+        return 1
+    print(f"excursion_mv = {volts * 1e3:.2f}")
+    print(f"worst net: {net}")
+    print(f"excursion_time_us = {moment * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

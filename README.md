@@ -2,7 +2,7 @@
 
 A bias generator hard macro on SKY130 at 1.8 V for a sub-6 GHz transmitter that bursts on and off between packets. A constant-gm beta multiplier sets a 10 uA master current, cascoded pfet legs copy it into a wide-swing nfet mirror array with eight 10 uA sink outputs, and a replica loop sets the class-AB gate line so that the PA driver carries 50 times the 20 uA of its 1:50 replica. EN low puts every block in power-down, and a transmission-gate multiplexer copies any one branch to a tester pad.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), simulated with ngspice. The core and the mirror array are not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), simulated with ngspice. Every figure of the whole circuit below still comes from the schematic with estimated wire loads. The core and the mirror array are drawn, and their layouts are signed off on their own (see Layout).
 
 ## Block diagram
 
@@ -64,7 +64,8 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3 and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
     make         # simulate every bench of the whole circuit at tt and print its figures
-    make test    # what CI runs: the pytest tests, then signoff run signoff/bias.toml, then signoff/pending
+    make test    # what CI runs: the pytest tests and the layout, then signoff run on signoff/bias.toml,
+                 # signoff/core.toml and signoff/schematic.toml, then signoff/pending
 
 `make record` reruns the sign-off and copies its table into runs/.
 
@@ -74,11 +75,38 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 
 | Bench | What it does | Figures |
 |---|---|---|
-| dc | enables at 1 us and averages the last microsecond of 20 us | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate, sat_core_mv, sat_array_mv, sat_amp_mv |
-| enable | raises EN after 10 us of power-down and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band | settle_us |
+| dc | enables at 1 us and averages the last microsecond of 20 us | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
+| enable | raises EN after 10 us of power-down and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band, and the peaks within 2 us of each rising edge | settle_us, peak_out_ratio, peak_pa_ratio, peak_gate_v |
 | startup | ramps VDD in {tramp} with EN tied to VDD, against a run started on the core's operating point | error_pct |
 | compliance | holds the outputs at 0.9 V, then steps them from 0.35 V to 1.5 V in 50 mV steps | dev_pct |
 | powerdown | averages the VDD current over 5 us after 20 us of power-down | idd_na |
 | loop | breaks GATE between the amplifier and the replica with a double-injection probe | pm_deg, ugf_mhz |
+| overstress | enables after 3 us of power-down, powers down, enables again after a 0.2 us gap and powers down, in 15 us; benches/excursion.py finds the largest swing of any bias_core net above VDD or below 0 V | excursion_mv |
+| saturation | the dc bench's operating point, read from Vds and Vdsat of the stack devices | sat_core_mv, sat_array_mv, sat_amp_mv |
+
+The peak figures of the enable bench are ratios to the value just before EN falls, and the gate peak is in volts. A peak ratio of an output is the worst of the eight.
+
+The saturation bench reads device quantities, which the extracted netlists of bias_core and bias_mirror renumber, so it runs on the schematic alone under signoff/schematic.toml. Every other bench reads node voltages by their schematic names and branch currents of sources, and can run on the extracted netlists.
 
 The design review of the plan and what covers each finding is in doc/design_review.rst, and the failures met while designing are in doc/failures.rst.
+
+## Layout
+
+bias_core and bias_mirror are drawn as hard macros by layout/draw.py, straight from the kit's layers with the klayout module of PYTHON_EXE. `make layout` writes build/gds/, and `make pictures` renders doc/bias_core.png and doc/bias_mirror.png from it. `signoff run signoff/core.toml` checks both macros: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, capacitance extraction, and one block bench for each macro on its extracted netlist.
+
+| Cell | Size | Area |
+|---|---|---|
+| bias_core | 154.4 x 154.8 um | 23,893 um² |
+| bias_mirror | 112.7 x 21.9 um | 2,471 um² |
+
+In bias_core, M1 is the centre of a 3 x 3 common centroid of unit devices with the eight M2 units around it, inside a ring of shorted dummy units. The six segments of R stand side by side between two shorted dummy segments. xp1, xp2 and the legs are unit fingers of 18/5 in two rows with a dummy finger at each row end. Every one of xp1, xp2, xla, xlb and xpb has its centroid at the middle of the rows, and xp1, xp2, xla and xlb each have two fifths of their fingers in the lower row. The cascodes xnc1 and xnc2 sit side by side above the array. The other devices are placed by function in three nfet rows and one pfet row, each with a routing channel of one met2 track per net above it, and met3 risers join the channels. vbp, vbn, vcn and IARR run on metal 1 um wide.
+
+The block bench benches/core_block.sp enables bias_core after 3 us of power-down, feeds IARR and ICAS into bias_mirror with the standard output loads and loads IAMP with a diode-connected nfet. It prints IARR averaged over the last microsecond of 20 us as iarr_ua.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| IARR, extracted core into the mirror | 8 to 50 uA | 20.08 uA | 13.64 uA | 31.89 uA |
+
+![bias_core layout](doc/bias_core.png)
+
+![bias_mirror layout](doc/bias_mirror.png)
