@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan of the bias generator was reviewed twice before and during the first
-circuit. The first review found R1 to R8 and the plan was changed before any
-design work. The second review found three more cases, S1 to S3, which were
-checked by simulation in the first circuit. Each row below gives the failing
-case, its severity, the fix and the test or run that covers it. A run named
-here is the sign-off run of 2026-12-19, whose table is kept in runs/, unless
-the row names a block bench.
+circuit, and the first circuit was reviewed once more before its core and
+mirror array were drawn. The first review found R1 to R8 and the plan was
+changed before any design work. The second review found three more cases, S1
+to S3, which were checked by simulation in the first circuit. The review of
+the first circuit found T1 to T6. Each row below gives the failing case, its
+severity, the fix and the test or run that covers it. A run named in the first
+two tables is the sign-off run of 2026-12-19 and in the third the sign-off run
+of 2026-12-20, both kept in runs/, unless the row names another run.
 
 Findings of the first review
 ----------------------------
@@ -151,3 +153,183 @@ Cases of the second review
        release is delayed. TEST_EN must stay low until VDD is up, and the pin
        table gives its least low time.
      - Not built yet: the rule stands in the sequencer's pending row.
+
+Cases of the review of the first circuit
+----------------------------------------
+
+The failing cases were measured on the first circuit with the standard loads.
+The figures in the last column come from the sign-off run of 2026-12-20, with
+bias_core and bias_mirror simulated from their extracted layouts and the other
+blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The amplifier took its bias from the IAMP leg, which carried nothing
+       until the fast start let go, so its kick and catch acted with the nfet
+       cascodes off. GATE rose to 1.79 V at tt and the PA carried 79 to 91
+       times its final current for about 0.4 us at every corner.
+     - high
+     - bias_core gives RUN once its fast start has let go, and the amplifier
+       stays in power-down until then. IAMP is released with EN, so the
+       amplifier's bias is ready when RUN rises.
+     - project row enable_peak_pa, at most 1.5 at every corner: 1.45 at
+       ss_cold, 1.04 at tt. GATE peaks at 0.77 V (ss_cold).
+   * - T2
+     - The fast start pushed about 65 uA into IARR while ICAS was at 0 V, so
+       every output was dead and then peaked at 6 to 10 times final.
+     - high
+     - The fast start lifts ICAS and VCN with the core and no longer drives
+       IARR. A short pfet copy ends the strong slew of VBP where the legs
+       begin to conduct, and a weak kick carries VBP on to the release.
+     - project row enable_peak_outputs, at most 1.5 at every corner: 1.39 at
+       ss_cold, 1.07 at tt.
+   * - T3
+     - The dc deck read Vds and Vdsat of 32 devices in bias_core and
+       bias_mirror, which the flat, renumbered extraction does not have.
+     - high
+     - dc reads node voltages and branch currents only. The saturation
+       margins moved to signoff/schematic.toml, which never takes layouts.
+     - every dc run on the extraction; saturation rows at ss_hot and ff_hot:
+       core 133.5 mV, array cascodes 223.4 mV, amplifier 130.2 mV.
+   * - T4
+     - The fast-start latch node reached 2.2 V at tt and 2.4 V at ff_hot,
+       above VDD on 1.8 V gates.
+     - high
+     - No device takes its gate from the latch node but an inverter. Every
+       kick and lift is one device driven by a static gate, the replica has
+       L = 2, inner nodes are tied in power-down, and the core pfet cascodes
+       were removed (doc/failures.rst). No timer and no static current.
+     - project row overstress, every bias_core net within 100 mV of the rails
+       over two enables and power-downs: 78.6 mV at ss_cold (RUN), 62.1 to
+       71.7 mV elsewhere.
+   * - T5
+     - The loop deck's operating point at ss_cold came only from ngspice's
+       transient fallback.
+     - medium
+     - Nodesets from the dc bench's node voltages and a Newton limit of 500
+       iterations. The deck prints the PA current at its operating point.
+     - loop bench: no fallback at any corner. op_ipa_ma equals dc's ipa_ma
+       to 0.01% at every corner (1.024, 0.741, 1.693 and 1.567 mA at tt,
+       ss_cold, ss_hot and ff_hot).
+   * - T6
+     - With the PA drain on its own 1.8 V and the macro at 1.62 or 1.98 V,
+       the PA current is 10.6% over or 6.3% under 50 times the replica's.
+     - medium
+     - The PA's drain supply must be the macro's VDD, and the datasheet gives
+       the sensitivity.
+     - Not built yet: the datasheet stands in signoff/pending.
+
+The thin margins of the first circuit moved as follows. Enable settling is
+0.91 us at tt (was 1.57 us) but 1.78 us at ss_hot (was 1.40 us), where the
+fast start ends early and the core's own loop finishes the last tens of mV
+on VBP. The phase margin is 51.6 deg at ss_hot (was 48.9), after the
+compensation capacitor went from 90 fF to about 0.45 pF. The PA ratio is
++8.57% at ss_cold (was +8.2%), because R_S went from 1.75 to 2.2 kOhm to
+bring the replica current's 30-sample sigma from 3.29% to 2.53%. The output
+mismatch reads 0.88% to 1.10% over the eight rows. The extraction renumbers
+the devices, so its fixed-seed draws fall on other devices than the
+schematic's: the same bench on the schematic, also run on 2026-12-20
+(`signoff sim signoff/bias.toml dc --samples 30 --schematic`), gives 0.67% to
+0.96% and a replica sigma of 1.88%. The stretch row (0.5 us) is missed at every corner.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at corners that cross the
+specification's ranges: slow and cold at the high supply, fast and hot at the
+low supply, and the passives against the transistors. These runs used
+scratch copies of the benches with the extracted core and mirror and Gear
+integration, on the circuit of the sign-off run of 2026-12-20. The enable
+bench and the loop bench ran at every crossing below, and the saturation
+bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Crossing
+     - Output peak
+     - PA peak
+     - Settling
+     - Excursion
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 1.84
+     - 1.69
+     - 1.50 us
+     - 93 mV
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 1.22
+     - 2.15
+     - 1.45 us
+     - 106 mV
+   * - ff, 1.62 V, 125 C, res and cap low
+     - 1.00
+     - 1.00
+     - 1.76 us
+     - 57 mV
+   * - ff, 1.62 V, 125 C, res and cap high
+     - 1.00
+     - 0.99
+     - 1.85 us
+     - 56 mV
+   * - ff, 1.62 V, -40 C, res and cap high
+     - 1.32
+     - 1.34
+     - 1.47 us
+     - 88 mV
+   * - ss, 1.98 V, 125 C, res and cap high
+     - 1.00
+     - 1.00
+     - 1.36 us
+     - 70 mV
+   * - sf, 1.8 V, 27 C
+     - 1.08
+     - 1.04
+     - 1.00 us
+     - 72 mV
+   * - fs, 1.8 V, 27 C
+     - 1.06
+     - 1.03
+     - 0.97 us
+     - 68 mV
+   * - tt, 1.62 V, -40 C, res and cap high
+     - 1.34
+     - 1.37
+     - 1.52 us
+     - 82 mV
+   * - ff, 1.98 V, -40 C, res and cap low
+     - 1.50
+     - 1.52
+     - 1.18 us
+     - 93 mV
+   * - sf, 1.62 V, 125 C, res and cap high
+     - 1.00
+     - 1.00
+     - 1.83 us
+     - 64 mV
+   * - fs, 1.98 V, -40 C, res and cap low
+     - 1.46
+     - 1.45
+     - 1.18 us
+     - 84 mV
+
+Enable settling stays within 2 us at every crossing. The peak rows fail when
+cold at 1.98 V (1.84 for the outputs with slow transistors, 1.52 for the PA
+with fast ones), because the fast start's weak kick is a fixed device whose
+current grows with the supply and at -40 C while the core current falls. The
+PA peaks at 2.15 times final when cold with low resistors, and RUN leaves the
+rails by 106 mV there. These cases stand in signoff/pending as
+crossed_corner_peaks. The phase margin is 50.8 deg or more at every
+crossing, but the loop deck's operating point needed ngspice's fallback at ss
+with low resistors and cold, and at fs, 1.8 V, 27 C. The saturation margins
+at the hot crossings are 118 mV or more (core, array cascodes and amplifier);
+the rows hold them at 125 C only. The locked corners were not changed.
+

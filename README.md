@@ -2,60 +2,67 @@
 
 A bias generator hard macro on SKY130 at 1.8 V for a sub-6 GHz transmitter that bursts on and off between packets. A constant-gm beta multiplier sets a 10 uA master current, cascoded pfet legs copy it into a wide-swing nfet mirror array with eight 10 uA sink outputs, and a replica loop sets the class-AB gate line so that the PA driver carries 50 times the 20 uA of its 1:50 replica. EN low puts every block in power-down, and a transmission-gate multiplexer copies any one branch to a tester pad.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), simulated with ngspice. Every figure of the whole circuit below still comes from the schematic with estimated wire loads. The core and the mirror array are drawn, and their layouts are signed off on their own (see Layout).
+Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), simulated with ngspice. The core and the mirror array are drawn as hard macros (see Layout), and the whole circuit is signed off with their extracted netlists in place of their schematics. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
 ```
- EN ──> bias_ctrl ──> EN, EN_B to every block
+ EN ──> bias_ctrl ──> EN, EN_B to every block but the amplifier
                                      OUTI0..7                     OUT0..7
  bias_core ──IARR 20 uA──> bias_mirror ──────────> bias_testmux ───────────> loads
   beta multiplier, K = 8    ─ICAS 5 uA─>  2-unit diode,      │   ^              PAD ──> tester
   res_high_po R, start-up                 8 outputs, ISNK    │   │ SEL0..8
   and fast start                              │ ISNK          │
-       └──IAMP 5 uA──> bias_amp <─SENSE, REFN─┴─ bias_replica │
-                          │ GATE                  ^ R_S, R_REF, 1:50 replica
+       ├──IAMP 5 uA──> bias_amp <─SENSE, REFN─┴─ bias_replica │
+       └──RUN, RUN_B──┘   │ GATE                  ^ R_S, R_REF, 1:50 replica
                           └───────────────────────┴───────────┴──> GATE ──5 kOhm──> PA
 ```
 
 | Cell | File | Contents |
 |---|---|---|
 | bias_ctrl | cells/bias_ctrl.spice | long-channel EN buffer driving EN and EN_B |
-| bias_core | cells/bias_core.spice | beta multiplier with K = 8 and a res_high_po R, low-voltage cascodes and their bias, static start-up, fast start released by the core's own current, power-down switches and clamps, pfet legs IARR, ICAS and IAMP |
+| bias_core | cells/bias_core.spice | beta multiplier with K = 8 and a res_high_po R, nfet cascodes and their bias, fast start released by the core's own current, which also restarts a starved core, power-down switches and clamps, pfet legs IARR, ICAS and IAMP, and RUN, RUN_B once the fast start has let go |
 | bias_mirror | cells/bias_mirror.spice | wide-swing cascoded nfet array: 2-unit reference diode, eight output units, the reference sink ISNK, cascode bias and clamps |
-| bias_replica | cells/bias_replica.spice | 1:50 replica of the PA finger (2 fingers, W = 4 um, L = 0.15 um), R_S of 1.75 kOhm and R_REF of two R_S units |
-| bias_amp | cells/bias_amp.spice | NMOS-input folded cascode with its own bias from IAMP, compensation, start kick and gate-line clamp |
+| bias_replica | cells/bias_replica.spice | 1:50 replica of the PA finger (2 fingers, W = 4 um, L = 0.15 um), R_S of 2.2 kOhm and R_REF of two R_S units |
+| bias_amp | cells/bias_amp.spice | NMOS-input folded cascode with its own bias from IAMP, compensation, start kick and gate-line clamp, enabled by RUN |
 | bias_testmux | cells/bias_testmux.spice | steering transmission gates per output, GATE to PAD, long-channel select gates gated by EN |
 | bias_top | cells/bias_top.spice | the analog top, `bias_top VDD VSS EN SEL0..SEL8 OUT0..OUT7 GATE PAD` |
 
+bias_core's ports are `VDD VSS EN EN_B IARR ICAS IAMP RUN RUN_B`. At enable, a strong kick slews VBP until a short copy of the core pfet conducts, a weak kick carries it on, and a copy of the core current lifts VBN, while ICAS and VCN are lifted with them. The fast start lets go when VBN passes the constant-gm point of a quarter-scale replica, and only then does RUN enable the amplifier, so neither the outputs nor the PA start before the core runs.
+
 ## Results
 
-All figures come from the sign-off run of 2026-12-19 (`signoff run signoff/bias.toml`, its table kept in runs/2026-12-19-signoff.md), on the schematic with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res and cap low) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt.
+The extracted column comes from the sign-off run of 2026-12-20 (`make record`, tables in runs/2026-12-20-signoff.md), with bias_core and bias_mirror simulated from their extracted layouts. The schematic column comes from the run of the same day with every block as its schematic (`make record-schematic`, runs/2026-12-20-schematic.md). Both integrate with Gear's method. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res and cap low) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. The extraction renumbers the devices, so its mismatch draws fall on other devices than the schematic's, and the two columns are different sets of 30 samples.
 
-| Row | Limit | Worst value | Where | Status |
+| Row | Limit | Extracted, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| enable settling to 1% | at most 2 us | 1.57 us | tt | met |
-| enable settling, stretch | at most 0.5 us | 1.57 us | tt | missed (stretch, gates nothing) |
-| start-up error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0035% | ss_cold, 10 us ramp | met |
-| PA current against 50 times the replica current | within +-10% | +8.2% | ss_cold | met |
-| output mismatch sigma/mean, OUT0 to OUT7 | at most 1.5% | 0.95% | OUT4, tt | met |
-| compliance from 0.35 V to 1.5 V | at most 2% | 0.17% | ss_cold | met |
-| power-down supply current | at most 200 nA | 10.6 nA | ff_hot | met |
-| supply current, outputs and PA excluded | at most 150 uA | 106 uA | tt | met |
-| each output at typical | 9.5 to 10.5 uA | 10.06 uA | tt | met |
-| each output over corners | 4 to 25 uA | 6.94 to 16.0 uA | ss_cold, ss_hot | met |
-| PA current at typical | 0.9 to 1.1 mA | 1.021 mA | tt | met |
-| PA current over corners | 0.4 to 2.5 mA | 0.75 to 1.70 mA | ss_cold, ss_hot | met |
-| replica loop phase margin | at least 45 deg | 48.9 deg | ss_hot | met |
+| enable settling to 1% | at most 2 us | 1.78 us (ss_hot) | 1.84 us (ss_hot) | met |
+| enable settling, stretch | at most 0.5 us | 1.78 us (ss_hot) | 1.84 us (ss_hot) | missed (stretch, gates nothing) |
+| start-up error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0010% (ss_cold, 1 us) | 0.0012% (ss_cold, 1 us) | met |
+| PA current against 50 times the replica current | within +-10% | +8.57% (ss_cold) | +8.57% (ss_cold) | met |
+| output mismatch sigma/mean, OUT0 to OUT7 | at most 1.5% | 1.10% (OUT2) | 0.96% (OUT6) | met |
+| compliance from 0.35 V to 1.5 V | at most 2% | 0.19% (ss_cold) | 0.19% (ss_cold) | met |
+| power-down supply current | at most 200 nA | 10.5 nA (ff_hot) | 10.9 nA (ff_hot) | met |
+| supply current, outputs and PA excluded | at most 150 uA | 102.8 uA (tt) | 102.8 uA (tt) | met |
+| each output at typical | 9.5 to 10.5 uA | 10.04 uA | 10.05 uA | met |
+| each output over corners | 4 to 25 uA | 6.82 to 15.95 uA | 6.82 to 15.95 uA | met |
+| PA current at typical | 0.9 to 1.1 mA | 1.024 mA | 1.024 mA | met |
+| PA current over corners | 0.4 to 2.5 mA | 0.74 to 1.69 mA | 0.74 to 1.69 mA | met |
+| replica loop phase margin | at least 45 deg | 51.6 deg (ss_hot) | 51.5 deg (ss_hot) | met |
 | model against transistors | at most 3% | | | not built (pending) |
 | sequencer bench and reset test | 0 failures, 0 unknowns | | | not built (pending) |
 | sequencer flow slack and violations | at least 0 ns, 0 | | | not built (pending) |
-| replica current sigma/mean (project row) | at most 3% | 2.87% | tt | met |
-| saturation margin of core and legs (project row) | at least 100 mV | 114 mV | ss_hot | met |
-| saturation margin of array cascodes (project row) | at least 100 mV | 218 mV | ff_hot | met |
-| saturation margin of amplifier output branch (project row) | at least 100 mV | 130 mV | ss_hot | met |
+| replica current sigma/mean (project row) | at most 3% | 2.53% | 1.88% | met |
+| output peak within 2 us of enable (project row) | at most 1.5 times final | 1.39 (ss_cold) | 1.10 (ss_cold) | met |
+| PA peak within 2 us of enable (project row) | at most 1.5 times final | 1.45 (ss_cold) | 1.12 (ss_cold) | met |
+| excursion of any bias_core net past the rails (project row) | at most 100 mV | 78.6 mV (ss_cold, RUN) | 87.4 mV (ss_cold) | met |
+| saturation margin of core and legs (project row, schematic only) | at least 100 mV | | 133.5 mV (ss_hot) | met |
+| saturation margin of array cascodes (project row, schematic only) | at least 100 mV | | 223.4 mV (ff_hot) | met |
+| saturation margin of amplifier output branch (project row, schematic only) | at least 100 mV | | 130.2 mV (ss_hot) | met |
 
-Over the same 30 samples at tt the PA current averages 0.99 mA with a sigma of 0.157 mA, and the ratio error Ipa/(50 Irep) - 1 has a sigma of 15%. The replica's own threshold mismatch causes this, because its gate area is fixed at a fiftieth of the PA's.
+The enable settling is 0.91 us at tt, 1.45 us at ff_hot and 1.61 us at ss_cold on the extraction. At ss_hot the fast start lets go with VBP a few tens of mV above its working level, and the core's own loop takes the rest. Outside the locked corners, cold at 1.98 V, the enable peaks exceed 1.5 times final (doc/design_review.rst, crossed corners), and that case stands in signoff/pending.
+
+Over the same 30 samples on the extraction the PA current averages 1.008 mA with a sigma of 0.118 mA, and the ratio error Ipa/(50 Irep) - 1 has a sigma of 11%. The replica's own threshold mismatch causes this, because its gate area is fixed at a fiftieth of the PA's.
 
 Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -67,7 +74,7 @@ You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3 and `signoff
     make test    # what CI runs: the pytest tests and the layout, then signoff run on signoff/bias.toml,
                  # signoff/core.toml and signoff/schematic.toml, then signoff/pending
 
-`make record` reruns the sign-off and copies its table into runs/.
+`make layout` needs PYTHON_EXE, a Python with the klayout module. `make record` reruns the three sign-offs and keeps their tables in runs/, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic.
 
 ## Benches
 
@@ -96,16 +103,21 @@ bias_core and bias_mirror are drawn as hard macros by layout/draw.py, straight f
 
 | Cell | Size | Area |
 |---|---|---|
-| bias_core | 154.4 x 154.8 um | 23,893 um² |
+| bias_core | 154.4 x 153.6 um | 23,714 um² |
 | bias_mirror | 112.7 x 21.9 um | 2,471 um² |
 
 In bias_core, M1 is the centre of a 3 x 3 common centroid of unit devices with the eight M2 units around it, inside a ring of shorted dummy units. The six segments of R stand side by side between two shorted dummy segments. xp1, xp2 and the legs are unit fingers of 18/5 in two rows with a dummy finger at each row end. Every one of xp1, xp2, xla, xlb and xpb has its centroid at the middle of the rows, and xp1, xp2, xla and xlb each have two fifths of their fingers in the lower row. The cascodes xnc1 and xnc2 sit side by side above the array. The other devices are placed by function in three nfet rows and one pfet row, each with a routing channel of one met2 track per net above it, and met3 risers join the channels. vbp, vbn, vcn and IARR run on metal 1 um wide.
 
+In bias_mirror, the two diode units sit at the centre of one row of equal units with ISNK's unit between them and four outputs on each side, a shorted dummy at each end, and the cascodes in a second row in the same order.
+
 The block bench benches/core_block.sp enables bias_core after 3 us of power-down, feeds IARR and ICAS into bias_mirror with the standard output loads and loads IAMP with a diode-connected nfet. It prints IARR averaged over the last microsecond of 20 us as iarr_ua.
+
+The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run of 2026-12-20 (runs/2026-12-20-signoff.md).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | IARR, extracted core into the mirror | 8 to 50 uA | 20.08 uA | 13.64 uA | 31.89 uA |
+| worst output against half of IARR, extracted mirror | at most 0.08% | 0.026% | 0.021% | 0.038% |
 
 ![bias_core layout](doc/bias_core.png)
 
