@@ -1,45 +1,15 @@
 #!/usr/bin/env python3
 """Enable settling time from the waveforms that benches/enable.sp writes."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
+from wrdata import MeasureError, read_table
+
 BAND = 0.01
 WINDOW = 2e-6
 OUTPUTS = [f"i(vl{number})" for number in range(8)]
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no waveform")
-    names, rows = lines[0], lines[1:]
-    table = {name: [] for name in names}
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path} line {number}: {len(row)} values under {len(names)} names")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number in {' '.join(row)}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
-    time = table[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return table
 
 
 def crossings(time, values, level):

@@ -58,7 +58,7 @@ def test_extracted_net_names_count(capsys):
 
 def test_explicit_vector_names_read_alike():
     print("checking a table written as v(name) columns")
-    table = excursion.read_columns(CASES / "excursion_known.txt")
+    table = excursion.read_table(CASES / "excursion_known.txt")
     named = {(name if name == "time" or "#" in name else f"v({name})"): column for name, column in table.items()}
     volts, net, moment = excursion.worst_excursion(named)
     assert volts == pytest.approx(0.4, abs=1e-4)
@@ -66,7 +66,7 @@ def test_explicit_vector_names_read_alike():
 
 
 def test_repeated_scale_is_dropped():
-    table = excursion.read_columns(CASES / "excursion_known.txt")
+    table = excursion.read_table(CASES / "excursion_known.txt")
     assert list(table).count("time") == 1
     assert len(table["time"]) == 5
 
