@@ -1,6 +1,7 @@
 * Bias generator output compliance
 .include ../cells/bias_top.spice
 .include loads/pa.spice
+.include loads/pad.spice
 .include loads/selects.spice
 .param vdd=1.8
 
@@ -60,4 +61,10 @@ end
 print deviations
 let dev_pct = vecmax(deviations)
 print dev_pct
+
+* keep the steps for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata compliance.txt v(sweep) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 .endc

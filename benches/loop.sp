@@ -2,6 +2,7 @@
 .include ../cells/bias_top.spice
 .include loads/outputs.spice
 .include loads/pa.spice
+.include loads/pad.spice
 .include loads/selects.spice
 .param vdd=1.8
 .param probe_volts=1

@@ -1,8 +1,8 @@
 * Bias generator power-down supply current
-.include ../cells/bias_top.spice
+.include ../cells/bias_macro.spice
 .include loads/outputs.spice
 .include loads/pa.spice
-.include loads/selects.spice
+.include loads/pad.spice
 .param vdd=1.8
 
 * enable for 5 us, then power down
@@ -10,8 +10,12 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0)
 ren en_drive en 1k
 
-xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
+* hold the test inputs low, so that the sequencer's supply is off
+vtest_low test_low 0 0
+rtest test_low test_en 1k
+rstrobe test_low strobe 1k
+
+xdut vdd 0 en test_en strobe out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_macro
 
 .control
 save i(vdd) i(vl0) i(vipa)

@@ -86,7 +86,10 @@ Findings of the first review
      - medium
      - GATE clamped by the model's enable state, with dead time, tau_on and
        tau_off fitted from block simulations, and the burst charge printed.
-     - Not built yet: the model and its bench are pending.
+     - model bench at every corner (signoff sim of 2026-12-20, not the
+       recorded sign-off run): project row model_burst, at most 5%, worst
+       0.88% at tt; model_agreement 0.14% at ss_cold. The planted fault
+       gate_readout_crossed fails model_burst while model_agreement holds.
    * - R7
      - In test mode with PAD at 0.9 V, the GATE strobe drags the gate line
        toward 0.9 V and the PA runs at several mA until the pad drains.
@@ -190,7 +193,9 @@ blocks from their schematics.
        IARR. A short pfet copy ends the strong slew of VBP where the legs
        begin to conduct, and a weak kick carries VBP on to the release.
      - project row enable_peak_outputs, at most 1.5 at every corner: 1.39 at
-       ss_cold, 1.07 at tt.
+       ss_cold, 1.07 at tt. The model's enable is fitted on the charge of
+       block runs that include the core's start, and the model bench judges
+       burst charge (project row model_burst, see R6).
    * - T3
      - The dc deck read Vds and Vdsat of 32 devices in bias_core and
        bias_mirror, which the flat, renumbered extraction does not have.

@@ -1,0 +1,41 @@
+* PA current against a PA drain supply apart from VDD
+.include ../cells/bias_top.spice
+.include loads/outputs.spice
+.include loads/pa.spice
+.include loads/pad.spice
+.include loads/selects.spice
+.param vdd=1.8
+
+* supply and enable
+vdd vdd 0 {vdd}
+ven en_drive 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+ren en_drive en 1k
+
+xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
+
+.control
+save i(vipa) @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
+
+* move the PA supply from 100 mV below VDD to 100 mV above
+let offsets = vector(5)*50 - 100
+let ratios = vector(5)
+let index = 0
+while index < 5
+  alter vpa_offset dc = offsets[index]/1000
+  tran 5n 15u
+  meas tran pa avg i(vipa) from=14u to=15u
+  meas tran replica avg @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
+  let ratios[index] = 100*(pa/(50*replica) - 1)
+  let index = index + 1
+end
+
+* print the ratio at each offset and the slope across +-50 mV
+let ratio_m100_pct = ratios[0]
+let ratio_m50_pct = ratios[1]
+let ratio_0_pct = ratios[2]
+let ratio_p50_pct = ratios[3]
+let ratio_p100_pct = ratios[4]
+let slope_pct_per_mv = (ratios[3] - ratios[1])/100
+print ratio_m100_pct ratio_m50_pct ratio_0_pct ratio_p50_pct ratio_p100_pct slope_pct_per_mv
+.endc

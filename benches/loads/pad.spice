@@ -1,0 +1,2 @@
+* Tester pad load
+cpad pad 0 20p

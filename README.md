@@ -49,12 +49,13 @@ The extracted column comes from the sign-off run of 2026-12-20 (`make record`, t
 | PA current at typical | 0.9 to 1.1 mA | 1.024 mA | 1.024 mA | met |
 | PA current over corners | 0.4 to 2.5 mA | 0.74 to 1.69 mA | 0.74 to 1.69 mA | met |
 | replica loop phase margin | at least 45 deg | 51.6 deg (ss_hot) | 51.5 deg (ss_hot) | met |
-| model against transistors | at most 3% | | | not built (pending) |
+| model against transistors, static output and PA current | at most 3% | 0.14% (ss_cold) | | met (signoff sim of the model bench, see Model) |
 | sequencer bench and reset test | 0 failures, 0 unknowns | | | not built (pending) |
 | sequencer flow slack and violations | at least 0 ns, 0 | | | not built (pending) |
 | replica current sigma/mean (project row) | at most 3% | 2.53% | 1.88% | met |
 | output peak within 2 us of enable (project row) | at most 1.5 times final | 1.39 (ss_cold) | 1.10 (ss_cold) | met |
 | PA peak within 2 us of enable (project row) | at most 1.5 times final | 1.45 (ss_cold) | 1.12 (ss_cold) | met |
+| model against transistors, burst charge of OUT0 and the PA (project row) | at most 5% | 0.88% (tt) | | met (signoff sim of the model bench, see Model) |
 | excursion of any bias_core net past the rails (project row) | at most 100 mV | 78.6 mV (ss_cold, RUN) | 87.4 mV (ss_cold) | met |
 | saturation margin of core and legs (project row, schematic only) | at least 100 mV | | 133.5 mV (ss_hot) | met |
 | saturation margin of array cascodes (project row, schematic only) | at least 100 mV | | 223.4 mV (ff_hot) | met |
@@ -71,10 +72,11 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3 and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
     make         # simulate every bench of the whole circuit at tt and print its figures
+    make model   # compile model/bias_gen.va with OpenVAF into build/model/bias_gen.osdi
     make test    # what CI runs: the pytest tests and the layout, then signoff run on signoff/bias.toml,
                  # signoff/core.toml and signoff/schematic.toml, then signoff/pending
 
-`make layout` needs PYTHON_EXE, a Python with the klayout module. `make record` reruns the three sign-offs and keeps their tables in runs/, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic.
+`make layout` needs PYTHON_EXE, a Python with the klayout module. `make model` needs openvaf, and the model bench needs its output, so `make test` and `make sim` compile it first. `make record` reruns the three sign-offs and keeps their tables in runs/, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic.
 
 ## Benches
 
@@ -90,12 +92,67 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | loop | breaks GATE between the amplifier and the replica with a double-injection probe | pm_deg, ugf_mhz |
 | overstress | enables after 3 us of power-down, powers down, enables again after a 0.2 us gap and powers down, in 15 us; benches/excursion.py finds the largest swing of any bias_core net above VDD or below 0 V | excursion_mv |
 | saturation | the dc bench's operating point, read from Vds and Vdsat of the stack devices | sat_core_mv, sat_array_mv, sat_amp_mv |
+| model | fits the Verilog-A model from block runs, then runs it and the whole circuit through a static period and a 2 us and a 5 us burst (benches/model_bench.py) | iout_err_pct, burst_err_pct, the burst charges and the fitted parameters |
 
 The peak figures of the enable bench are ratios to the value just before EN falls, and the gate peak is in volts. A peak ratio of an output is the worst of the eight.
 
 The saturation bench reads device quantities, which the extracted netlists of bias_core and bias_mirror renumber, so it runs on the schematic alone under signoff/schematic.toml. Every other bench reads node voltages by their schematic names and branch currents of sources, and can run on the extracted netlists.
 
 The design review of the plan and what covers each finding is in doc/design_review.rst, and the failures met while designing are in doc/failures.rst.
+
+## Model
+
+model/bias_gen.va is a behavioural model of the macro in Verilog-A, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi`. It carries records too long for the transistors, such as the long record below. Its pins are those of bias_top without the test multiplexer's.
+
+| Pin | Function |
+|---|---|
+| VDD, VSS | supply; EN is compared with half of V(VDD, VSS) |
+| EN | enable |
+| OUT0 to OUT7 | sinks of I_k (1 + lambda (V(OUTk) - 0.9 V)) s |
+| GATE | vg s behind rg, so it is held at VSS while s is 0 |
+
+The enable state s runs from 0 to 1. An internal count of enabled time rises at 1 V per microsecond while EN is high and is cleared with a 1 ns time constant while EN is low. Once the count passes t_dead, a tanh step of 5 ns width releases s, which then rises with tau_on. When EN falls, s falls with tau_off. The model holds no timer or delay, only ddt and tanh, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong.
+
+### Fit
+
+The model bench (benches/model_bench.py, one command bench) takes every parameter from block runs at the corner being judged. The block is bias_top without its test multiplexer, taken from cells/bias_top.spice, with bias_core and bias_mirror from their extracted layouts. Its array outputs are held through 1 kOhm with 1 pF on each pin, and GATE drives the PA through 5 kOhm as in benches/loads/pa.spice. One transient of 31.5 us gives every parameter:
+
+| Step | Time | Gives |
+|---|---|---|
+| enable after 10 us of power-down | 10 us | t_dead, tau_on (with the model's own runs, below) |
+| outputs held at 0.9 V, 0.5 V and 1.4 V | 18 to 26 us | I_k at 0.9 V and lambda, by a least-squares line per output |
+| gate line loaded by a 1 MOhm probe stepped from 0.7 V to 1.7 V | 27 to 30 us | vg at zero load and rg |
+| power-down | 30 us | tau_off |
+
+The enable timing is fitted on charge. Over the first 2 us after EN rises, each output lacks I (t_dead + tau_on) of charge in the model. The PA lacks more, because GATE must pass the PA's threshold before the PA conducts, and this extra deficit grows with tau_on. The fit therefore runs the model through the same deck, with the same loads and PA, and moves t_dead and tau_on until the model's deficits of the outputs and of the PA both equal the block's within 0.5 ns. tau_off is moved in the same way until the model's fall charge equals the block's. This takes two or three model runs of a fraction of a second each.
+
+### Agreement
+
+The model and the whole circuit (every block on transistors, the selects held low, the standard loads and the PA) then run through the same enable pattern: 19 us enabled, where the static currents are averaged over the last microsecond, then a 2 us burst and a 5 us burst, each after 10 us of power-down. A burst's charge runs from its rising edge to 0.2 us after its falling edge. iout_err_pct is the worst static difference over the eight outputs and the PA current, and burst_err_pct is the worst charge difference over OUT0 and the PA in both bursts, each relative to the transistors.
+
+These figures come from `signoff sim signoff/bias.toml model --corner NAME` at each corner on 2026-12-20, not from the recorded sign-off run.
+
+| Corner | t_dead | tau_on | tau_off | I_k | lambda | vg | rg | iout_err_pct | burst_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.300 us | 0.072 us | 2.78 ns | 10.04 uA | 0.18 %/V | 0.688 V | 11.0 kOhm | 0.015% | 0.88% |
+| ss_cold | 0.252 us | 0.106 us | 3.23 ns | 6.82 uA | 0.27 %/V | 0.747 V | 14.7 kOhm | 0.14% | 0.82% |
+| ss_hot | 0.716 us | 0.067 us | 2.77 ns | 15.90 uA | 0.38 %/V | 0.710 V | 9.4 kOhm | 0.10% | 0.24% |
+| ff_hot | 0.359 us | 0.067 us | 2.25 ns | 15.93 uA | 0.36 %/V | 0.635 V | 8.8 kOhm | 0.09% | 0.17% |
+
+| Corner | OUT0, 2 us burst, transistors / model | OUT0, 5 us burst | PA, 2 us burst | PA, 5 us burst |
+|---|---|---|---|---|
+| tt | 16.47 / 16.36 pC | 46.60 / 46.49 pC | 1.522 / 1.508 nC | 4.594 / 4.581 nC |
+| ss_cold | 11.30 / 11.20 pC | 31.76 / 31.66 pC | 1.032 / 1.026 nC | 3.257 / 3.247 nC |
+| ss_hot | 19.36 / 19.34 pC | 67.08 / 67.03 pC | 1.851 / 1.846 nC | 6.928 / 6.925 nC |
+| ff_hot | 25.06 / 25.06 pC | 72.89 / 72.86 pC | 2.275 / 2.279 nC | 6.976 / 6.982 nC |
+
+One corner of the bench takes about 30 s of one core: 8 s for the block run, 15 to 18 s for the whole circuit and about 1 s for the model.
+
+The model clears its count of enabled time within a few nanoseconds of power-down, so it starts every burst as after a long power-down. The transistors keep some of their state through a short gap. In the enable bench, after the 0.2 us gap, the outputs lack 0.025 to 0.13 us less charge than after 10 us of power-down, and the PA 0.03 to 0.15 us less (least at ff_hot, most at ss_hot). A burst that follows a gap of a fraction of a microsecond therefore carries up to about 0.15 us times its static current more on transistors than on the model.
+
+### Long record
+
+`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md) covers 35.7 ms and ran in 15 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
 
 ## Layout
 
