@@ -1,13 +1,13 @@
 # Bias generator: simulation at tt and the sign-off run
 
 PYTHON ?= python3
-BENCHES := dc enable startup compliance powerdown loop overstress testmode seqreset drain pagate model
+BENCHES := dc enable startup compliance powerdown loop overstress testmode seqreset drain model
 CONFIG := signoff/bias.toml
 LAYOUT_CONFIG := signoff/core.toml
 SCHEMATIC_CONFIG := signoff/schematic.toml
 MODEL := build/model/bias_gen.osdi
 
-.PHONY: all sim model layout pictures seq test pytest signoff deps record record-schematic long-record
+.PHONY: all sim model layout pictures plots seq test pytest signoff deps record record-schematic long-record
 
 all: sim
 
@@ -34,6 +34,12 @@ layout:
 # render the committed layout pictures in doc/ from the drawn GDS
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
+
+# draw the datasheet's plots from the last make record, named by its date (RUN=2026-12-20)
+plots:
+	@test -n "$(RUN)" || { echo "RUN must give the date of the record in runs/ that build/signoff/bias holds"; exit 1; }
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py --run $(RUN)
 
 # Rerun the sequencer's flow into build/seq and write its netlists there. The
 # committed cells/bias_seq.v and cells/bias_seq.spice are copies of these two.

@@ -37,7 +37,7 @@ xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control
-save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save v(sweep) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 10n 68u 0 20n
 
 * compare each step with the output's own value at 0.9 V

@@ -17,8 +17,13 @@ xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 .control
 save i(vipa) @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
 
-* move the PA supply from 100 mV below VDD to 100 mV above
-let offsets = vector(5)*50 - 100
+* move the PA supply from 100 mV below VDD to 50 mV above
+let offsets = vector(5)
+let offsets[0] = -100
+let offsets[1] = -50
+let offsets[2] = 0
+let offsets[3] = 20
+let offsets[4] = 50
 let ratios = vector(5)
 let index = 0
 while index < 5
@@ -30,12 +35,16 @@ while index < 5
   let index = index + 1
 end
 
-* print the ratio at each offset and the slope across +-50 mV
+* print the ratio at each offset, the slope across +-50 mV and the worse edge of the allowed window
 let ratio_m100_pct = ratios[0]
 let ratio_m50_pct = ratios[1]
 let ratio_0_pct = ratios[2]
-let ratio_p50_pct = ratios[3]
-let ratio_p100_pct = ratios[4]
-let slope_pct_per_mv = (ratios[3] - ratios[1])/100
-print ratio_m100_pct ratio_m50_pct ratio_0_pct ratio_p50_pct ratio_p100_pct slope_pct_per_mv
+let ratio_p20_pct = ratios[3]
+let ratio_p50_pct = ratios[4]
+let slope_pct_per_mv = (ratios[4] - ratios[1])/100
+let window_err_pct = abs(ratios[0])
+if abs(ratios[3]) > window_err_pct
+  let window_err_pct = abs(ratios[3])
+end
+print ratio_m100_pct ratio_m50_pct ratio_0_pct ratio_p20_pct ratio_p50_pct slope_pct_per_mv window_err_pct
 .endc

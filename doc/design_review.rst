@@ -7,9 +7,12 @@ mirror array were drawn. The first review found R1 to R8 and the plan was
 changed before any design work. The second review found three more cases, S1
 to S3, which were checked by simulation in the first circuit. The review of
 the first circuit found T1 to T6. Each row below gives the failing case, its
-severity, the fix and the test or run that covers it. A run named in the first
-two tables is the sign-off run of 2026-12-19 and in the third the sign-off run
-of 2026-12-20, both kept in runs/, unless the row names another run.
+severity, the fix and the test or run that covers it. A figure in the first
+two tables comes from the sign-off run of 2026-12-19, except in rows R1, R6,
+R7 and S3, which were built later and whose figures come from the sign-off run
+of 2026-12-20. A figure in the third table comes from the sign-off run of
+2026-12-20. Both runs are kept in runs/, and a row that names another run says
+so.
 
 Findings of the first review
 ----------------------------
@@ -34,8 +37,9 @@ Findings of the first review
        bench moves onto the macro with the sequencer. The analog side keeps
        its logic long-channel, and the test multiplexer passes a select only
        while EN is high.
-     - Not built yet: the sequencer, its header and the macro are pending.
-       The powerdown bench on the analog top reads 10.6 nA at ff_hot.
+     - powerdown bench on bias_macro with TEST_EN low: 11.1 nA at ff_hot
+       (extracted), 0.6 nA more than the analog top alone. The selects are
+       clamped low by long-channel nfets while TEST_EN is low.
    * - R2
      - At ss_cold every bias current is about half its nominal value and the
        core's positive feedback slows its own settling, so the enable chain
@@ -86,9 +90,8 @@ Findings of the first review
      - medium
      - GATE clamped by the model's enable state, with dead time, tau_on and
        tau_off fitted from block simulations, and the burst charge printed.
-     - model bench at every corner (signoff sim of 2026-12-20, not the
-       recorded sign-off run): project row model_burst, at most 5%, worst
-       0.88% at tt; model_agreement 0.14% at ss_cold. The planted fault
+     - model bench at every corner: project row model_burst, at most 5%,
+       worst 0.88% at tt; model_agreement 0.14% at ss_cold. The planted fault
        gate_readout_crossed fails model_burst while model_agreement holds.
    * - R7
      - In test mode with PAD at 0.9 V, the GATE strobe drags the gate line
@@ -96,9 +99,10 @@ Findings of the first review
      - medium
      - The procedure forces PAD to the expected gate voltage before the GATE
        strobe and reads it at zero current.
-     - Not built yet: the test-mode bench is pending. The multiplexer's block
-       bench shows 94 uA into GATE with PAD held at 0.9 V through 1 kOhm, so
-       the rule stands.
+     - testmode bench at every corner: the tester forces PAD to the
+       normal-mode GATE voltage before the GATE strobe and lets go 0.6 us
+       after it. GATE read at the pad is within 0.0002% of its normal value,
+       and every branch within 0.015% (project row testmode_pad).
    * - R8
      - A 1 ms supply ramp at a fixed 1 ns step needs about a million points,
        past the time of a CI run.
@@ -155,7 +159,11 @@ Cases of the second review
      - The reset is asserted directly while TEST_EN is low and only its
        release is delayed. TEST_EN must stay low until VDD is up, and the pin
        table gives its least low time.
-     - Not built yet: the rule stands in the sequencer's pending row.
+     - seqreset bench at every corner: a 1 ms ramp with TEST_EN low, and a
+       100 ns TEST_EN low pulse, each restart the sequence in NONE (project
+       row sequencer_reset, 0 wrong selects). A 20 ns pulse also restarted
+       it at ss_cold and a 5 ns pulse did not (signoff sim on 2026-12-20),
+       so the datasheet states 100 ns.
 
 Cases of the review of the first circuit
 ----------------------------------------
@@ -230,7 +238,9 @@ blocks from their schematics.
      - medium
      - The PA's drain supply must be the macro's VDD, and the datasheet gives
        the sensitivity.
-     - Not built yet: the datasheet stands in signoff/pending.
+     - drain bench at every corner: 0.039 to 0.057% per mV. The datasheet
+       allows the PA's supply from 100 mV below to 20 mV above VDD, which
+       project row pa_drain_window holds (9.72% at ss_cold).
 
 The thin margins of the first circuit moved as follows. Enable settling is
 0.91 us at tt (was 1.57 us) but 1.78 us at ss_hot (was 1.40 us), where the

@@ -197,3 +197,60 @@ Planted fault in a drawn cell
    now shortens R_S in bias_replica, which stays a schematic, and the short
    unit became the layout fault, which LVS catches.
 
+
+Compliance steps missing from the record
+   The compliance deck began to write its steps for the datasheet's plot
+   without saving the swept voltage, so ngspice stopped at the write and the
+   row went unmeasured in a sign-off run. The deck now saves v(sweep).
+
+Model and test mode
+-------------------
+
+Enable timing fitted to the waveform
+   The first fit took the dead time and tau_on from the output's rise. At
+   ss_cold the outputs overshoot by a third, so no time constant follows,
+   and at ff_hot the long tail gave a tau of 0.26 us, which made the model's
+   PA charge deficit 0.95 us against 0.56 us on transistors. The fit now runs
+   the model in the same deck and moves t_dead and tau_on until the charge
+   deficits of the outputs and of the PA both match the block's.
+
+Burst times written too coarsely
+   With numdgt=9, wrdata wrote the sub-femtosecond steps at a 1 ns edge as
+   equal times, and the shared reader refused the table. The model decks
+   write with numdgt=15.
+
+Block sources reversed
+   The model bench's block deck drove its output holds the other way round
+   from the standard loads, so the fitted currents came out negative. OpenVAF's
+   range check refused them and the bench stopped. The holds now follow the
+   standard loads.
+
+Short TEST_EN pulses
+   A TEST_EN low pulse of 5 ns did not reset the sequencer at ss_cold, while
+   20 ns did. The delay capacitor is emptied by an nfet within a few ns, but
+   the pin's 1 kOhm and the long-channel buffers are slow there. The
+   datasheet states a least low time of 100 ns, which the seqreset bench
+   checks at every corner.
+
+Sequencer
+---------
+
+Reset never reached the flip-flops in the bench
+   The testbench declared RST_N as 0, so no falling edge reached the
+   asynchronous reset and every select stayed unknown. It now drives RST_N
+   from X to 0 after 1 ns.
+
+Delay buffers against Magic's rules
+   The flow chose clkdlybuf4s15_1 as a port buffer, and Magic's full DRC
+   flagged licon.8a inside that cell's own layout. The clkdlybuf4s cells are
+   on the flow's don't-use list, and the final GDS has no Magic error.
+
+Hold margin under the derate
+   The first routed block had 0.085 ns of hold slack at the fast corner with
+   the 5% derate. A hold repair margin of 0.2 ns in the flow raised it to
+   0.172 ns.
+
+Empty layout read as clean
+   Magic reports no DRC error when it cannot read the GDS, because it makes
+   an empty cell. The flow's figures now require a non-zero instance count
+   from the same log.

@@ -101,6 +101,14 @@ def sample_figures(folder, names):
     return table
 
 
+def spread(values):
+    """Mean and sample standard deviation (n - 1)."""
+    if len(values) < 2:
+        raise MeasureError(f"a spread needs two values or more, got {len(values)}")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 def plot_enable(spec, run, pyplot):
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
@@ -145,6 +153,11 @@ def plot_mismatch(spec, run, pyplot):
         mean = sum(values) / len(values)
         currents += [100 * (value / mean - 1) for value in values]
     ratios = [100 * (pa / (50 * 1e-3 * replica) - 1) for pa, replica in zip(table["ipa_ma"], table["irep_ua"])]
+    pa_mean, pa_sigma = spread(table["ipa_ma"])
+    ratio_mean, ratio_sigma = spread(ratios)
+    print(f"PA current over {len(ratios)} samples: mean {pa_mean:.4f} mA, sigma {pa_sigma:.4f} mA")
+    print(f"PA ratio error over {len(ratios)} samples: mean {ratio_mean:.2f}%, sigma {ratio_sigma:.2f}%, "
+          f"from {min(ratios):.2f}% to {max(ratios):.2f}%")
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4))
     axes[0].hist(currents, bins=20)
     axes[0].set_xlabel("output current against its own mean (%)")

@@ -106,3 +106,12 @@ def test_sample_figures_in_sample_order(tmp_path):
         plots.sample_figures(tmp_path, ["irep_ua"])
     with pytest.raises(MeasureError):
         plots.sample_figures(tmp_path / "none", ["ipa_ma"])
+
+
+def test_spread_known_answer():
+    print("checking mean and sample sigma of 2, 4, 4, 4, 5, 5, 7, 9")
+    mean, sigma = plots.spread([2, 4, 4, 4, 5, 5, 7, 9])
+    assert mean == pytest.approx(5.0)
+    assert sigma == pytest.approx(2.138089935, rel=1e-6)
+    with pytest.raises(MeasureError):
+        plots.spread([1.0])
