@@ -94,6 +94,20 @@ def model_card(parameters):
     return ".model bias_gen_fit bias_gen " + " ".join(f"{name}={parameters[name]:.9g}" for name in order)
 
 
+def control(device, saved, stop):
+    """Control section that runs the transient and writes the saved vectors to the device's table."""
+    return f""".control
+{device['control']}
+save {saved}
+{STEP.format(stop=f'{stop:.9g}')}
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+wrdata {device['table']} {saved}
+.endc
+"""
+
+
 def block_deck(settings_found, device, title):
     """Deck of the block runs, with the blocks or the model as device."""
     # each hold starts where the window before it ends, and the last returns to the first
@@ -124,16 +138,7 @@ rprobe probe gate {probe['ohm']:g}
 
 {device['instance'].format(pins=ARRAY_PINS)}
 
-.control
-{device['control']}
-save {saved}
-{STEP.format(stop=f'{fit.BLOCK_STOP:.9g}')}
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-wrdata {device['table']} {saved}
-.endc
-"""
+{control(device, saved, fit.BLOCK_STOP)}"""
 
 
 def burst_deck(settings_found, device, title):
@@ -152,16 +157,7 @@ vdd vdd 0 {{vdd}}
 
 {device['instance'].format(pins=OUT_PINS)}
 
-.control
-{device['control']}
-save {saved}
-{STEP.format(stop=f'{fit.BURST_STOP:.9g}')}
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-wrdata {device['table']} {saved}
-.endc
-"""
+{control(device, saved, fit.BURST_STOP)}"""
 
 
 def run(folder, name, deck, table, stop):
