@@ -32,9 +32,10 @@ xn2 test test_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xp2 test test_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
 
 * switch the sequencer supply
-* The header is a high-threshold long-channel pfet, so the sequencer's leakage
-* never reaches VDD in normal or power-down operation with TEST_EN low.
-xhead VDD_SEQ test_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; about 0.6 kOhm on, a few pA off at ff_hot
+* The header is a high-threshold long-channel pfet, so with TEST_EN low only
+* its own off current reaches VDD, not the sequencer's (the powerdown bench
+* reads 0.6 nA more on the macro than on the analog top at ff_hot).
+xhead VDD_SEQ test_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; about 0.5 kOhm on
 xcseq VDD_SEQ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF, holds VDD_SEQ through a strobe's flop switching
 
 * delay the reset release
