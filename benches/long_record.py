@@ -55,14 +55,12 @@ def deviations_pct(charges, lengths, static):
 
 def deck(header, parameters, bursts, stop):
     saved = f"v(en) {model_bench.SINKS} i(vipa)"
+    device = {"control": f"pre_osdi {Path.cwd() / model_bench.OSDI}", "table": "long.txt"}
     return f"""* Bias generator model, long record
 .include {header}
 .include {Path.cwd() / model_bench.LOADS / 'outputs.spice'}
 .include {Path.cwd() / model_bench.LOADS / 'pa.spice'}
 .option method=gear
-
-* the tester pad load of pa.spice has no pin on the model
-rpad pad 0 1k
 
 vdd vdd 0 {{vdd}}
 {model_bench.enable_source(bursts)}
@@ -70,16 +68,7 @@ vdd vdd 0 {{vdd}}
 nmodel vdd 0 en {model_bench.OUT_PINS} gate bias_gen_fit
 {model_bench.model_card(parameters)}
 
-.control
-pre_osdi {Path.cwd() / model_bench.OSDI}
-save {saved}
-tran 10n {stop:.12g} 0 {MAX_STEP}
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-wrdata long.txt {saved}
-.endc
-"""
+{model_bench.control(device, saved, stop, step=f"tran 10n {{stop}} 0 {MAX_STEP}")}"""
 
 
 def report(path, command, fitted, bursts, outcome):

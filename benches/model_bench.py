@@ -94,12 +94,12 @@ def model_card(parameters):
     return ".model bias_gen_fit bias_gen " + " ".join(f"{name}={parameters[name]:.9g}" for name in order)
 
 
-def control(device, saved, stop):
+def control(device, saved, stop, step=STEP):
     """Control section that runs the transient and writes the saved vectors to the device's table."""
     return f""".control
 {device['control']}
 save {saved}
-{STEP.format(stop=f'{stop:.9g}')}
+{step.format(stop=f'{stop:.12g}')}
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

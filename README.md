@@ -171,7 +171,7 @@ The model clears its count of enabled time within a few nanoseconds of power-dow
 
 ### Long record
 
-`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md) covers 35.7 ms and ran in 16 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
+`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md) covers 35.7 ms and ran in 17 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
 
 ## Layout
 

@@ -34,7 +34,7 @@ loads and the PA device. Each burst's charge runs from the enable's rising edge 
 
 ## Result
 
-The run took 16 s. Failures: none, the simulation reached its end and the edges of
+The run took 17 s. Failures: none, the simulation reached its end and the edges of
 every burst were found. The deviation is each burst's charge against the model's static current times the
 burst length. It is negative because the outputs and the PA start after the dead time and tau_on, so the
 shortest bursts deviate most.
