@@ -3,6 +3,7 @@
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice
+.include loads/trim.spice
 .param vdd=1.8
 
 * supply and enable
@@ -33,7 +34,7 @@ vm5 sweep out5 0
 vm6 sweep out6 0
 vm7 sweep out7 0
 
-xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control

@@ -2,6 +2,7 @@
 .include ../cells/bias_core.spice
 .include ../cells/bias_mirror.spice
 .include loads/outputs.spice
+.include loads/trim.spice
 .param vdd=1.8
 
 * supply and enable after 3 us of power-down
@@ -12,7 +13,7 @@ venb enb_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 renb enb_drive en_b 1k
 
 * IARR is read through a 0 V source on its way to the mirror
-xcore vdd 0 en en_b iarr_core icas iamp run run_b bias_core
+xcore vdd 0 en en_b trim0 trim1 trim2 trim3 trim4 trim5 iarr_core icas iamp run run_b bias_core
 viarr iarr_core iarr 0
 xmirror vdd 0 en en_b iarr icas out0 out1 out2 out3 out4 out5 out6 out7 isnk bias_mirror
 

@@ -4,6 +4,7 @@
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice
+.include loads/trim.spice
 .param vdd=1.8
 .param probe_volts=1
 .param probe_amps=0
@@ -15,7 +16,7 @@ ren en_drive en 1k
 
 * the analog top, wired as in bias_top but with the gate line broken
 xctrl vdd 0 en en_on en_off bias_ctrl
-xcore vdd 0 en_on en_off iarr icas iamp run run_b bias_core
+xcore vdd 0 en_on en_off trim0 trim1 trim2 trim3 trim4 trim5 iarr icas iamp run run_b bias_core
 xmirror vdd 0 en_on en_off iarr icas outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
 + refn bias_mirror
 xreplica vdd 0 en_on en_off gate_replica sense refn bias_replica

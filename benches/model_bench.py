@@ -18,6 +18,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 STEP = "tran 2n {stop} 0 4n"
 OUT_PINS = " ".join(f"out{number}" for number in range(8))
 ARRAY_PINS = " ".join(f"outi{number}" for number in range(8))
+TRIM_PINS = " ".join(f"trim{number}" for number in range(6))
 SINKS = " ".join(fit.OUTPUTS)
 
 
@@ -77,7 +78,7 @@ def block_subcircuit(top):
         words = line.split(";")[0].lower().split()
         if any(word in ("pad", "sel0", "out0") for word in words[1:]):
             raise MeasureError(f"bias_top reaches the pins outside the test multiplexer: {line}")
-    return [f".subckt model_block VDD VSS EN {ARRAY_PINS} GATE", *body, ".ends model_block"]
+    return [f".subckt model_block VDD VSS EN {TRIM_PINS.upper()} {ARRAY_PINS} GATE", *body, ".ends model_block"]
 
 
 def enable_source(edges):
@@ -123,6 +124,7 @@ def block_deck(settings_found, device, title):
 .include {settings_found['header']}
 {device['include']}
 .include {Path.cwd() / LOADS / 'pa.spice'}
+.include {Path.cwd() / LOADS / 'trim.spice'}
 .option method=gear
 
 vdd vdd 0 {{vdd}}
@@ -149,6 +151,7 @@ def burst_deck(settings_found, device, title):
 {device['include']}
 .include {Path.cwd() / LOADS / 'outputs.spice'}
 .include {Path.cwd() / LOADS / 'pa.spice'}
+.include {Path.cwd() / LOADS / 'trim.spice'}
 {device['extra']}
 .option method=gear
 
@@ -226,7 +229,7 @@ def main():
 
         # fit the model from the block runs
         blocks = {"include": f"{netlist}\n.include {folder / 'model_block.spice'}",
-                  "instance": "xblock vdd 0 en {pins} gate model_block", "control": "", "table": "block.txt"}
+                  "instance": f"xblock vdd 0 en {TRIM_PINS} {{pins}} gate model_block", "control": "", "table": "block.txt"}
         block = fit.block_figures(run(folder, "block", block_deck(found, blocks, "Bias generator blocks for the model fit"),
                                       "block.txt", fit.BLOCK_STOP))
         print(f"block_deficit_out_us = {block['out'] * 1e6:.5f}")
@@ -248,7 +251,7 @@ def main():
         # run the whole circuit and the model through the same burst train
         whole = {"include": f"{netlist}\n.include {folder / 'bias_top.spice'}",
                  "extra": f".include {Path.cwd() / LOADS / 'selects.spice'}\n.include {Path.cwd() / LOADS / 'pad.spice'}",
-                 "instance": "xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 {pins} gate pad bias_top",
+                 "instance": f"xdut vdd 0 en {TRIM_PINS} sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 {{pins}} gate pad bias_top",
                  "control": "", "table": "whole.txt"}
         model = {"include": "", "extra": "",
                  "instance": "nmodel vdd 0 en {pins} gate bias_gen_fit\n" + model_card(parameters),

@@ -3,6 +3,7 @@
 .include loads/outputs.spice
 .include loads/pa.spice
 .include loads/pad.spice
+.include loads/trim.spice
 .param vdd=1.8
 
 * enable for 5 us, then power down
@@ -15,7 +16,7 @@ vtest_low test_low 0 0
 rtest test_low test_en 1k
 rstrobe test_low strobe 1k
 
-xdut vdd 0 en test_en strobe out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_macro
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 test_en strobe out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_macro
 
 .control
 save i(vdd) i(vl0) i(vipa)

@@ -4,6 +4,7 @@
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice
+.include loads/trim.spice
 .param vdd=1.8
 
 * supply and enable
@@ -11,7 +12,7 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 ren en_drive en 1k
 
-xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control

@@ -4,6 +4,7 @@
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice
+.include loads/trim.spice
 .param vdd=1.8
 .param tramp=1u
 .param settled=0
@@ -12,7 +13,7 @@
 vdd vdd 0 pwl(0 {vdd*settled} {tramp} {vdd})
 ren vdd en 1k
 
-xdut vdd 0 en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 * start the reference run on the core's operating point

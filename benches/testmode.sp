@@ -3,6 +3,7 @@
 .include loads/outputs.spice
 .include loads/pa.spice
 .include loads/pad.spice
+.include loads/trim.spice
 .param vdd=1.8
 
 * supply, enable and test enable
@@ -16,7 +17,7 @@ rtest test_drive test_en 1k
 vstrobe strobe_drive 0 pulse(0 {vdd} 10u 1n 1n 100n 2u 9)
 rstrobe strobe_drive strobe 1k
 
-xdut vdd 0 en test_en strobe out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_macro
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 test_en strobe out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_macro
 
 * tester: holds PAD at 0.9 V through 1 kOhm for the outputs, forces the
 * expected gate voltage from 25.5 us, and lets go at 26.6 us to read GATE

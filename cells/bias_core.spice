@@ -1,5 +1,5 @@
 * Constant-gm bias core
-.subckt bias_core VDD VSS EN EN_B IARR ICAS IAMP RUN RUN_B
+.subckt bias_core VDD VSS EN EN_B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IARR ICAS IAMP RUN RUN_B
 
 * Multi-finger devices count 0.29 um outer and 0.58 um shared inner diffusions.
 
@@ -40,10 +40,152 @@ xma vcn vcn nb VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 
 xrb nb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=152 ; 142 kOhm puts the M1 and M2 drains near 2.5 I R
 
 * copy the diode into the legs
-xla IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
-xlb IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=5 nf=10 ad=52.2 as=52.2 pd=185.8 ps=221.8 ; IARR unit, same device as xp2
-xlc ICAS vbp VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=5 nf=5 ad=26.1 as=26.1 pd=110.9 ps=110.9 ; half unit for ICAS, same length as xp2
+* IARR and ICAS take base legs of unit fingers and trim fingers of a fifth of a
+* unit. Code 32 gives 13 + 0.2 (3 + 32) = 20 units into IARR and
+* 3 + 0.2 (2 + 8) = 5 into ICAS; codes 0 and 63 give 0.68 and 1.31 of that.
+xla IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=234 l=5 nf=13 ad=67.86 as=67.86 pd=242.1 ps=242.1 ; IARR base, 13 units of xp2's finger
+xlc ICAS vbp VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=5 nf=3 ad=15.66 as=15.66 pd=56.3 ps=56.3 ; ICAS base, 3 units
 xld IAMP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=5 nf=5 ad=26.1 as=26.1 pd=110.9 ps=110.9 ; half unit for IAMP, same length as xp2
+
+* trim the array current
+* A trim finger is 1.5/4.5, which the kit's narrow-width bins make a fifth of a
+* unit at tt. It is shorter than the legs, so VBP keeps the untrimmed core's gate
+* area. Bits 0 to 2 are binary; bits 3 to 5 drive seven equal segments of eight
+* fingers, so no step depends on 32 fingers against 31 others.
+xta IARR vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=4.5 nf=3 ad=1.305 as=1.305 pd=6.82 ps=6.82 ; always on, puts code 32 at 20 units
+xt0 td0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4.5 ad=0.435 as=0.435 pd=2.66 ps=2.66 ; bit 0
+xt1 td1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; bit 1
+xt2 td2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4.5 nf=4 ad=1.74 as=1.74 pd=8.9 ps=8.9 ; bit 2
+xg1 gd1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 1, eight fingers
+xg2 gd2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 2, eight fingers
+xg3 gd3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 3, eight fingers
+xg4 gd4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 4, eight fingers
+xg5 gd5 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 5, eight fingers
+xg6 gd6 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 6, eight fingers
+xg7 gd7 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=8 ad=3.48 as=3.48 pd=17.22 ps=17.22 ; segment 7, eight fingers
+xia ICAS vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; always on, puts code 32 at 5 units
+xh1 hd1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 1 on ICAS, a quarter
+xh2 hd2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 2 on ICAS, a quarter
+xh3 hd3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 3 on ICAS, a quarter
+xh4 hd4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 4 on ICAS, a quarter
+xh5 hd5 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 5 on ICAS, a quarter
+xh6 hd6 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 6 on ICAS, a quarter
+xh7 hd7 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=2 ad=0.87 as=0.87 pd=4.74 ps=4.74 ; segment 7 on ICAS, a quarter
+
+* steer each bit and segment
+* The switch that is on holds its fingers' drain a threshold above VSS, so the
+* fingers see nearly the same drain voltage whichever way they are steered, and
+* the dump's diode holds it near IARR.
+xs0a td0 tb0 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to IARR while TRIM0 is high
+xs0b td0 t0 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to the dump while TRIM0 is low
+xs1a td1 tb1 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to IARR while TRIM1 is high
+xs1b td1 t1 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to the dump while TRIM1 is low
+xs2a td2 tb2 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to IARR while TRIM2 is high
+xs2b td2 t2 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; to the dump while TRIM2 is low
+xsg1a gd1 gb1 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg1b gd1 g1 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg2a gd2 gb2 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg2b gd2 g2 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg3a gd3 gb3 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg3b gd3 g3 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg4a gd4 tb5 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg4b gd4 t5 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg5a gd5 gb5 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg5b gd5 g5 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg6a gd6 gb6 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg6b gd6 g6 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg7a gd7 gb7 IARR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsg7b gd7 g7 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh1a hd1 gb1 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh1b hd1 g1 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh2a hd2 gb2 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh2b hd2 g2 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh3a hd3 gb3 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh3b hd3 g3 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh4a hd4 tb5 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh4b hd4 t5 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh5a hd5 gb5 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh5b hd5 g5 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh6a hd6 gb6 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh6b hd6 g6 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh7a hd7 gb7 ICAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xsh7b hd7 g7 dump VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=5.8 ad=3.132 as=3.132 pd=22.18 ps=22.18 ; array unit as a diode
+
+* buffer the trim pins
+* Long-channel inverters and gates, so a static code draws only leakage.
+xbn0 tb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp0 tb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn0 t0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp0 t0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xbn1 tb1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp1 tb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn1 t1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp1 t1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xbn2 tb2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp2 tb2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn2 t2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp2 t2 tb2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xbn3 tb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp3 tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn3 t3 tb3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp3 t3 tb3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xbn4 tb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp4 tb4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn4 t4 tb4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp4 t4 tb4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xbn5 tb5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xbp5 tb5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+xcn5 t5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel
+xcp5 t5 tb5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel
+
+* decode bits 3 to 5 into the segments
+* gb1 is low from code 8, gb2 from 16 and so on; segment 4 takes tb5 and t5.
+xd1n3 gb1 t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd1n4 gb1 t4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd1n5 gb1 t5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd1p5 d1a t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd1p4 d1b t4 d1a VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd1p3 gb1 t3 d1b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd2n4 gb2 t4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd2n5 gb2 t5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd2p5 d2a t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd2p4 gb2 t4 d2a VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd3n5 gb3 t5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd3n4 gb3 t4 d3a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd3n3 d3a t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd3p5 d3b t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd3p4 gb3 t4 d3b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd3p3 gb3 t3 d3b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd5n5 gb5 t5 d5a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd5n4 d5a t4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd5n3 d5a t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd5p5 gb5 t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd5p4 gb5 t4 d5b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd5p3 d5b t3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd6n5 gb6 t5 d6a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd6n4 d6a t4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd6p5 gb6 t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd6p4 gb6 t4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd7n5 gb7 t5 d7a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd7n4 d7a t4 d7b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd7n3 d7b t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xd7p5 gb7 t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd7p4 gb7 t4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xd7p3 gb7 t3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+* invert the segment lines
+xen1 g1 gb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep1 g1 gb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xen2 g2 gb2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep2 g2 gb2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xen3 g3 gb3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep3 g3 gb3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xen5 g5 gb5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep5 g5 gb5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xen6 g6 gb6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep6 g6 gb6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
+xen7 g7 gb7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel logic
+xep7 g7 gb7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel logic
 
 * clamp the gate lines in power-down
 xcbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
