@@ -214,17 +214,18 @@ xss sz EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58
 
 * speed up the enable
 * fs is set in power-down and falls once VBN passes the constant-gm point of a
-* quarter-scale replica (xfd against xf2 and xfrr). The replica supply then opens,
-* so nothing draws current after the release. The replica devices are L = 2, since
-* the channel charge of an L = 7 copy pumped fs and fg above VDD as VBN rose.
+* half-scale replica (xfd against xf2 and xfrr). The replica supply then opens,
+* so nothing draws current after the release. The replica devices are L = 4: at
+* L = 2 the release point fell 120 mV below the working point when hot, and the
+* channel charge of an L = 7 copy pumped fs and fg above VDD as VBN rose.
 xfr2 fs sz VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; re-arms the start while the core is starved
 xfr fs EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; set
-xfd fs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.21 l=2 ad=0.3509 as=0.3509 pd=3 ps=3 ; quarter of xm1 in W/L
-xft fsup fb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica supply
-xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror
-xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror
-xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=9.68 l=2 nf=2 ad=2.8072 as=2.8072 pd=10.84 ps=20.52 ; quarter of M2 in W/L
-xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=115 ; sets the release a little before the working point
+xfd fs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.86 l=4 nf=2 ad=0.7047 as=1.4094 pd=6.44 ps=12.88 ; half of xm1 in W/L
+xft fsup fb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica supply
+xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror, a few uA
+xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror, a few uA
+xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=38.86 l=4 nf=4 ad=5.6347 as=8.452 pd=20.6 ps=30.9 ; half of M2 in W/L
+xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.5 ; sets the release a little before the working point
 xcfs VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds fs below VDD against the replica's channel charge
 xfip fb fs VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
 xfin fb fs VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter
@@ -250,8 +251,13 @@ xhn slew ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.
 xhc slew start_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clear outside the start
 
 * kick the lines until the release
+* A fixed kick grows with the supply and with the cold while the core current
+* falls, so most of the weak kick is a copy of the core's nfet current on VBN
+* (xfv), which follows the core and acts once the lift has raised VBN.
 xfa vbp slew VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slews VBP while the core is starved
-xfw vbp start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few uA on to the release
+xfw vbp start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few uA on to the release, weak enough when cold at 1.98 V
+xfv vbp vbn kw VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a sixth of xm1's W/L, so this kick follows the core current
+xfvs kw start VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; only during the start
 xfc vcn start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts VCN
 xfj ICAS start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts the array cascode bias
 xfn vbn vbp start VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96 ; lifts VBN with a copy of the core current
