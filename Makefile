@@ -29,7 +29,8 @@ $(MODEL): model/bias_gen.va
 # draw the hard macros with the klayout module of PYTHON_EXE
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a Python that has the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/draw.py
+	$(PYTHON_EXE) layout/bias_mirror.py
+	$(PYTHON_EXE) layout/bias_core.py
 
 # render the committed layout pictures in doc/ from the drawn GDS
 pictures: layout
