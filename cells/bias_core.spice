@@ -222,8 +222,8 @@ xfr2 fs sz VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=
 xfr fs EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; set
 xfd fs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.86 l=4 nf=2 ad=0.7047 as=1.4094 pd=6.44 ps=12.88 ; half of xm1 in W/L
 xft fsup fb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica supply
-xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror, a few uA
-xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror, a few uA
+xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; mirror, a few uA
+xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; mirror, a few uA
 xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=38.86 l=4 nf=4 ad=5.6347 as=8.452 pd=20.6 ps=30.9 ; half of M2 in W/L
 xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.5 ; sets the release a little before the working point
 xcfs VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds fs below VDD against the replica's channel charge

@@ -3,7 +3,7 @@ from devices import BAR, BAR_GAP, IMPLANT, SD, centre, mos, port, rect, res_high
 
 # core nets kept on wide metal
 WIDE = {"vbp": 1.0, "vbn": 1.0, "vcn": 1.0, "IARR": 1.0}
-tracks, spans, bars, stubs = {}, {}, set(), {}
+tracks, spans, bars, stubs, placed = {}, {}, set(), {}, {}
 
 
 # Narrow tracks and risers are as wide as a via2 landing, which leaves no notches between landings.
@@ -128,11 +128,17 @@ SENSE = [
     ("xid", "ig VSS", "ig", 1, 1),
     ("xif", "VDD IARR", "ig", 4, 1),
     ("xif2", "VDD IAMP", "ig", 2, 1),
-    ("xfd", "fs VSS", "vbn", 1.21, 2),
-    ("xf2", "frs fg frs", "vbn", 4.84, 2),
     ("xcfs", "VSS VSS", "fs", 2, 2),
     ("xfin", "fb VSS", "fs", 0.5, 0.5),
+    ("xfd", "VSS fs VSS", "vbn", 2.43, 4),
+    ("xf2", "frs fg frs fg frs", "vbn", 9.715, 4),
 ]
+
+# xf2 stands at the right end of the sense row and reaches up into the channel, where only the
+# VSS track passes over it. The channel is held 4.84 um above the row, so that the rows and side
+# ports above keep their places.
+SENSE_FLOOR = 4.84
+
 SWITCHES = [
     ("xsw1n", "vbn p1c vbn", "EN", 5, 0.5),
     ("xsw2", "vbp p2c vbp", "EN", 5, 0.5),
@@ -143,7 +149,7 @@ SWITCHES = [
     ("xcia", "IAMP VSS", "EN_B", 1, 0.5),
     ("xma", "nb vcn nb vcn nb", "vcn", 5, 1),
     ("xfa", "vbp VSS", "slew", 1, 2),
-    ("xfw", "vbp VSS", "start", 0.42, 6),
+    ("xfw", "vbp VSS", "start", 0.42, 10),
     ("xgn", "start VSS", "fb", 0.5, 0.35),
     ("xgc", "start VSS", "EN_B", 0.5, 0.35),
     ("xgin", "start_b VSS", "start", 0.5, 0.35),
@@ -152,6 +158,8 @@ SWITCHES = [
     ("xrbn", "RUN_B VSS", "fb", 1, 0.35),
     ("xrn", "RUN VSS", "RUN_B", 2, 0.35),
     ("xcrn", "VSS VSS", "RUN", 2, 2),
+    ("xfv", "vbp kw", "vbn", 2, 2),
+    ("xfvs", "kw VSS", "start", 2, 0.5),
 ]
 PFETS = [
     ("xsw1", "p1c vbn p1c", "EN_B", 5, 0.35),
@@ -162,8 +170,8 @@ PFETS = [
     ("xss", "sz VDD", "EN", 0.5, 0.35),
     ("xfr", "fs VDD", "EN", 0.42, 0.35),
     ("xfr2", "fs VDD", "sz", 0.42, 0.35),
-    ("xft", "fsup VDD", "fb", 2, 0.35),
-    ("xfm xfu", "fg fsup fs", "fg", 4, 1),
+    ("xft", "fsup VDD", "fb", 4, 0.35),
+    ("xfm xfu", "fg fsup fs fsup fg", "fg", 4, 1),
     ("xfip", "fb VDD", "fs", 1, 0.35),
     ("xrbp", "RUN_B VDD", "fb", 2, 0.35),
     ("xrp", "RUN VDD", "RUN_B", 4, 0.35),
@@ -255,9 +263,11 @@ TRIM_PINS = {f"TRIM{bit}": 4.0 + 4.0 * bit for bit in BITS}
 # one track per net in each row's channel, bottom to top
 CHANNELS = {
     "chains": "VSS sn0 EN sz VDD",
-    "sense": "VSS kn0 ks start EN_B VDD ig start_b IARR IAMP vbn frs fg fs fb",
+    # frs runs low, over xf2, and meets its strips without stubs
+    "sense": "VSS frs ks start EN_B VDD ig start_b IARR IAMP vbn kn0 fg fs fb",
     "switches": "VSS vbn p1c EN vbp p2c EN_B n1d n2d vcn IAMP nb slew start RUN_B RUN fb start_b ks sz",
-    "pfets": "p1c vbn EN_B VDD EN p2c vbp sz fs fsup fb fg RUN_B RUN start start_b slew ks vcn ICAS ig",
+    # fs and fg run out to the replica between tracks that end before it
+    "pfets": "p1c vbn EN_B VDD EN p2c vbp sz fs fsup fg fb RUN_B RUN start start_b slew ks vcn ICAS ig",
     "spine": "n1d n2d vbn vcn vbp",
     "TA": "VDD td0 td1 td2 gd1 gd2 gd3 gd4 gd5 gd6 gd7 hd1 hd2 hd3 hd4",
     "TB": "VDD td2 gd1 gd2 gd3 gd4 gd5 gd6 gd7 hd5 hd6 hd7 ICAS IARR",
@@ -286,8 +296,6 @@ RISERS = [
     ("n2d", 54.6, "switches spine"),
     ("sz", 57.0, "chains switches pfets"),
     ("IAMP", 62.0, "sense switches A B"),
-    ("fg", 64.8, "sense pfets"),
-    ("fs", 66.2, "sense pfets"),
     ("vcn", 70.0, "switches pfets spine B"),
     ("start", 74.0, "sense switches pfets"),
     ("slew", 77.9, "switches pfets"),
@@ -320,18 +328,20 @@ RISERS = [
 ]
 
 
-def row(name, x, y, kind, devices, facing="up"):
+def row(name, x, y, kind, devices, facing="up", floor=None):
     """Place a row and take every terminal to the channel above it, or with facing down to the one below.
 
     The gate bars sit on the far side from the channel, and each device keeps a lane on its left
     for the stub from its gate bar. A row facing up makes its channel and returns the channel's top;
-    a row facing down lands on a channel made before and returns the top of its gate bars.
+    a row facing down lands on a channel made before and returns the top of its gate bars. With
+    floor, the channel starts that far above y, and taller devices stand in it.
     """
     up = facing == "up"
     pins = []
-    for _, strips, gate, w, l in devices:
+    for device_name, strips, gate, w, l in devices:
         x += 0.95
         device = mos(x, y, w, l, len(strips.split()) - 1, kind, gate="bottom" if up else "top")
+        placed[device_name] = device
         bar = device["gate"]
         rect("met1", x - 0.61, bar[1], bar[0], bar[3])
         pins.append((gate, x - 0.465, bar[1] if up else bar[3]))
@@ -339,7 +349,8 @@ def row(name, x, y, kind, devices, facing="up"):
             pins.append((net, centre(strip)[0], strip[3] if up else strip[1]))
         x = device["strips"][-1][2]
     if up:
-        channel(name, stack(max(pin[2] for pin in pins) + 0.45, CHANNELS[name]))
+        top = y + floor if floor is not None else max(pin[2] for pin in pins)
+        channel(name, stack(top + 0.45, CHANNELS[name]))
     for net, px, end in pins:
         if net in tracks[name]:
             land(name, net, px, end)
@@ -523,8 +534,8 @@ def draw_cascodes(middle, y):
 WIDE_PITCH, NARROW_PITCH = 5.73 + 0.4 + 0.84, 1.27 + 0.84
 
 
-def draw_resistors(x, y, vss_low, vss_high):
-    """R in six segments between dummies, then xrb and xfrr folded; returns the ends that leave."""
+def draw_resistors(x, y, vss_low, vss_high, replica):
+    """R in six segments between dummies, xrb folded, and xfrr at x = replica; returns the ends that leave."""
     def join(first, second, height=1.0):
         middle = centre(first)[1]
         rect("met1", first[2], middle - height / 2, second[0], middle + height / 2)
@@ -542,15 +553,18 @@ def draw_resistors(x, y, vss_low, vss_high):
         to_vss(wide[index][1], True)
     to_vss(wide[6][1], True)
 
-    # fold xrb into five segments and xfrr into four, each entered at its top
+    # fold xrb into five segments, entered at the top of the first
     left = x + 8 * WIDE_PITCH + (NARROW_PITCH - 0.84) / 2
-    narrow = [res_high_po(left + index * NARROW_PITCH, y, 0.35, 30.4 if index < 5 else 28.75) for index in range(9)]
-    for first, count in ((0, 5), (5, 4)):
-        for index in range(first, first + count - 1):
-            end = 0 if (index - first) % 2 == 0 else 1
-            join(narrow[index][end], narrow[index + 1][end], 0.5)
-        to_vss(narrow[first + count - 1][0 if count % 2 else 1], count % 2 == 0)
-    return {"ns": wide[1][1], "nb": narrow[0][1], "frs": narrow[5][1]}
+    narrow = [res_high_po(left + index * NARROW_PITCH, y, 0.35, 30.4) for index in range(5)]
+    for index in range(4):
+        end = 0 if index % 2 == 0 else 1
+        join(narrow[index][end], narrow[index + 1][end], 0.5)
+    to_vss(narrow[4][0], False)
+
+    # stand xfrr under the replica, its top level with xrb's
+    frs = res_high_po(replica, y + 30.4 - 27.5, 0.35, 27.5)
+    to_vss(frs[0], False)
+    return {"ns": wide[1][1], "nb": narrow[0][1], "frs": frs[1]}
 
 
 def draw_dump(x, y):
@@ -592,15 +606,22 @@ def draw_core():
     tap(0.6, cascodes + 10.9, column + 0.6, cascodes + 11.5)
     left_top = cascodes + 11.5
 
-    # stack the resistors, three nfet rows in a p-tap ring and the pfet row in an n-well to the right
+    # stack three nfet rows in a p-tap ring to the right of the array
     logic = column + 0.6
-    ends = draw_resistors(logic + 1.0, 3.9, 0.6, 38.3)
     y = 38.3
     for name, devices in (("chains", CHAINS), ("sense", SENSE), ("switches", SWITCHES)):
         base = 0.6 if name == "chains" else 0.5
         tap(logic, y, CORE_RIGHT - 0.6, y + base)
-        y = row(name, logic + 0.4, y + base + 0.9, "n", devices) + 0.45
+        floor = SENSE_FLOOR if name == "sense" else None
+        y = row(name, logic + 0.4, y + base + 0.9, "n", devices, floor=floor) + 0.45
     tap(logic, y, CORE_RIGHT - 0.6, y + 0.6)
+
+    # join kw from xfv to xfvs on li, which passes under the gate lane of xfvs
+    source, drain = placed["xfv"]["strips"][-1], placed["xfvs"]["strips"][0]
+    rect("li", centre(source)[0] - 0.085, source[3] - 0.17, centre(drain)[0] + 0.085, source[3])
+
+    # put the resistors under the rows, xfrr below the first frs strip of xf2
+    ends = draw_resistors(logic + 1.0, 3.9, 0.6, 38.3, centre(placed["xf2"]["strips"][0])[0])
 
     # keep the n-well 0.5 um from the p-taps, with its n-tap ring 0.18 um inside it
     left, bottom = logic + 0.68, y + 1.28
@@ -632,6 +653,11 @@ def draw_core():
         riser(net, x, names.split())
     for name in ("chains", "sense", "switches"):
         land(name, "VSS", CORE_RIGHT - 0.3)
+
+    # Take fs and fg up from the replica's own strips. Their long runs then lie in the pfet channel,
+    # where few tracks reach that far right.
+    riser("fs", centre(placed["xfd"]["strips"][1])[0], ["sense", "pfets"])
+    riser("fg", centre(placed["xf2"]["strips"][1])[0], ["sense", "pfets"])
 
     # bring the ports out
     for net in ("IARR", "ICAS", "IAMP"):
