@@ -17,7 +17,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 
 .control
 save i(vdd) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
-+ @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id]
 tran 5n 20u
 
 * average the last microsecond
@@ -31,10 +31,12 @@ foreach k 0 1 2 3 4 5 6 7
   print iout_ua
 end
 meas tran pa avg i(vipa) from=19u to=20u
-meas tran replica avg @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
 meas tran supply avg i(vdd) from=19u to=20u
 meas tran vgate avg v(gate) from=19u to=20u
 let ipa_ma = pa*1e3
+let replica = replica0 + replica1
 let irep_ua = replica*1e6
 let ratio_err_pct = 100*(pa/(50*replica) - 1)
 let idd_ua = -supply*1e6

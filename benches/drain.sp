@@ -16,7 +16,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 .control
-save i(vipa) @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
+save i(vipa) @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id]
 
 * move the PA supply from 100 mV below VDD to 50 mV above
 let offsets = vector(5)
@@ -31,8 +31,9 @@ while index < 5
   alter vpa_offset dc = offsets[index]/1000
   tran 5n 15u
   meas tran pa avg i(vipa) from=14u to=15u
-  meas tran replica avg @m.xdut.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
-  let ratios[index] = 100*(pa/(50*replica) - 1)
+  meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
+  meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
+  let ratios[index] = 100*(pa/(50*(replica0 + replica1)) - 1)
   let index = index + 1
 end
 

@@ -1,11 +1,11 @@
 * Replica and sense resistors
 .subckt bias_replica VDD VSS EN EN_B GATE SENSE REFN
 
-* EN and EN_B are unused. In power-down bias_amp clamps GATE to VSS, which
-* turns the replica off, so neither path carries a series switch.
+* EN and EN_B are unused. bias_amp clamps GATE to VSS in power-down, so the replica needs no series switch.
 
-* Copy the PA finger
-xreplica SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; two 2 um PA fingers, inner drain strip
+* copy two PA fingers, one instance each as the layout extracts
+xfinger0 SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; one 2 um PA finger, half the shared drain strip
+xfinger1 SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; one 2 um PA finger, half the shared drain strip
 
 * Set the sense and reference resistors
 * Each unit is 2.2 kOhm, so the 20 uA replica drops 44 mV across R_S and
