@@ -38,7 +38,7 @@ xmir2 low2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6
 xrdelay EN_B delay VSS sky130_fd_pr__res_high_po w=0.35 l=100 ; about 90 kOhm, kick of a few tens of ns with xcdelay
 xcdelay delay VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF
 xrhold delay hold VSS sky130_fd_pr__res_high_po w=0.35 l=100 ; same as xrdelay, so the hold outlasts the kick
-xchold hold VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; same as xcdelay
+xchold hold VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; four times xcdelay, so the catch covers the whole slew when cold
 xkbp vbp EN kickbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls vbp down in 10 to 20 ns
 xkbpd kickbp delay VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as xkbp
 xkbc vbpc EN kickbc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light line
@@ -48,11 +48,10 @@ xkbcd kickbc delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * The overdriven fold sources saturate the mirror and push GATE far above its
 * final value. A diode copy of the replica at lower current density takes that
 * charge and leaves GATE just below final, which also saves the slew at
-* ss_cold. It lets go once mir falls back or the hold RC runs out.
+* ss_cold. It holds until the hold RC runs out, whatever mir does, because
+* when cold GATE also slews on the input step alone with mir below threshold.
 xclampd GATE GATE clamp0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; PA fingers, 5x replica width
-xhold clamp0 hold hold1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; only during the kick
-xholdm1 hold1 mir hold2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; only while mir is overdriven
-xholdm2 hold2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stacked to stay off at 0.65 V
+xhold clamp0 hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; only during the kick
 
 * Compensate the gate line
 xcomp GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.45 pF, phase margin above 50 deg with the larger sense pole and mirror

@@ -225,18 +225,18 @@ xft fsup fb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 xfm fg fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; mirror, a few uA
 xfu fs fg fsup VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; mirror, a few uA
 xf2 fg vbn frs VSS sky130_fd_pr__nfet_01v8 w=38.86 l=4 nf=4 ad=5.6347 as=8.452 pd=20.6 ps=30.9 ; half of M2 in W/L
-xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.5 ; sets the release a little before the working point
-xcfs VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds fs below VDD against the replica's channel charge
+xfrr frs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28.5 ; sets the release a little before the working point
+xcfs VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds fs within 100 mV of VDD against the replica's channel charge
 xfip fb fs VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
 xfin fb fs VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter
 
 * signal the running core
 xrbp RUN_B fb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the amplifier's clamps
-xrbn RUN_B fb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the amplifier's clamps
+xrbn RUN_B fb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow fall, so RUN_B's edge does not pull RUN below VSS
 xrp RUN RUN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; amplifier enable
 xrn RUN RUN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; amplifier enable
 xcrn VSS RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the feedthrough of RUN_B while RUN is high
-xcrp VDD RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the feedthrough of RUN_B while RUN is low
+xcrp VDD RUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the feedthrough of RUN_B while RUN is low
 
 * gate the start phase
 * The gates are inverters whose pull-up runs from a logic line, so no stack

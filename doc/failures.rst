@@ -108,6 +108,52 @@ Replica offset after the amplifier change
    mirror went from 8 to 12.5 um² (2.40% on the schematic), at a cost of
    about 2 degrees of phase margin at 125 C.
 
+Trim fingers at L = 3.5 um
+   The first trim finger was 2.52/3.5, a fifth of the 18/5 unit in W/L. The
+   kit's narrow-width bins gave it 0.34 of a unit at tt, so code 32 put the
+   outputs at 12.38 uA (dc bench on the schematic). At L = 3.5 no finger falls
+   below about 0.21 of a unit (0.6/3.5 gives 0.213), and one that small has too
+   little gate for monotonic steps. The fingers are now 1.5/4.5, which is 0.200
+   of a unit at tt and 0.189 to 0.212 over process at 27 C (a finger against a
+   unit at the same VBP, on the schematic), still shorter than the legs.
+
+Binary top bit against the bits below
+   A finger of 1.5/4.5 has a current sigma of about 3.4% (the kit's 5.86 mV um
+   over its 6.75 um² of gate, at a gm/I of 15 per volt at tt). A binary array
+   would compare the top bit's 32 fingers with the 31 below it at code 32, a
+   step sigma of about 0.27 of a step, and the 1.6% row on the largest step
+   leaves only 0.6 of a step at tt. This was worked out from the kit's
+   coefficients and not simulated. Bits 3 to 5 now drive seven equal segments of
+   eight fingers, so no step sets more than 8 fingers against 7 (about 0.13 of a
+   step), and bits 0 to 2 stay binary.
+
+Enable overshoot when cold at 1.98 V
+   The weak kick was a fixed device on VDD, strongest when cold at 1.98 V while
+   the core current is smallest there, and the release replica of L = 2 let go
+   between 12 mV (ss_cold) and 126 mV (ff_hot) below the core's working point
+   of VBN. Outputs peaked at 1.84 times final at ss, 1.98 V, -40 C on the
+   extraction. These steps were tried on the schematic at that corner, tt,
+   ss_hot and fs, 1.62 V, 125 C (enable bench, scratch runs):
+
+   - a weak kick made only of a copy of the core's nfet current on VBN: no
+     overshoot, but settling of 2.37 us at the fs corner and 2.22 us at ss_hot,
+     because the copy is off until VBN rises;
+   - a release replica of L = 7: it tracked the core within 17 mV, but its
+     channel charge pumped fg to 2.34 V at tt;
+   - a quarter-scale replica of L = 4 with half the fixed kick and a copy of
+     the core current beside it: a peak of 1.33, and 1.60 with the wiring
+     capacitance of the old extraction added to fs, fg, VBN and VBP, because
+     the release is late by as long as the replica takes to pull fs down.
+
+   The replica is now half scale at L = 4 (within about 20 mV of the core's
+   working point over corners) with twice the current to pull fs down, and the
+   weak kick is a fixed device of L = 10 beside a copy of the core current.
+
+Release node above VDD
+   The larger replica's channel charge lifted fs 106 mV above VDD at ss,
+   1.62 V, -40 C, res low (overstress bench on the extraction). Its MOS
+   capacitor went from 2/2 to 3/2.
+
 Mirror array and test multiplexer
 ---------------------------------
 
@@ -133,6 +179,16 @@ SEL passing in power-down
 Slow EN edges
    Drivers of 20/8 at L = 0.5 gave an 11 ns EN edge at ss_cold. Drivers of
    40/16 at L = 0.35 give 3.3 ns.
+
+Supply ripple at the outputs
+   With 100 mV pp on VDD the outputs rippled 6.6% pp at 20 MHz, most of it
+   coupled onto the pins by the test multiplexer's on gates, whose select logic
+   and wells sat on VDD. They now sit behind a 0.2 us filter, which brings tt
+   to 2.69% and ss_cold to 4.73% at 20 MHz on the schematic. The rest comes
+   through the core: at 1 MHz VBP lags VDD by about 1%, and at 20 MHz the legs'
+   drains couple VDD into IARR. More capacitance on IARR or on VBP, tried next,
+   slows the enable past 2 us before ss_cold meets 2% (runs/attempts/
+   supply_ripple_outputs.md), so the row is still open.
 
 Replica loop
 ------------
@@ -178,6 +234,21 @@ Ratio error from the kit's width scaling
    drain voltage difference at all. No choice of sense drop removes it. The
    ratio stays inside its limit, and the budget of +-3% is missed at ss_cold
    and ss_hot.
+
+Gate line overshoot when cold
+   At ss, 1.62 V, -40 C, res low the PA peaked at 2.19 times final after
+   enable, with GATE 50 mV above final (enable bench on the extracted core).
+   The catch only acted while mir was overdriven, but there GATE slews on the
+   input step alone with mir below an nfet threshold, and the hold RC had run
+   out before GATE arrived. The catch now depends on the hold RC alone, whose
+   capacitor is four times larger, and the PA peaks at 1.32 there.
+
+PA ratio at the skewed corners
+   The bench's PA was one instance of w = 200 um and the replica one of w =
+   4 um, and the kit shifts a device at a corner by its instance width. The
+   ratio read +12.8% at fs, 1.8 V, 27 C and -9.7% at sf, 1.98 V, -40 C. Both are
+   now instanced per finger, as a drawn device extracts, and the ratio is
+   +1.6 to +2.3% at every corner and crossing run.
 
 Benches
 -------

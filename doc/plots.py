@@ -109,6 +109,29 @@ def spread(values):
     return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
+def trim_readings(path):
+    """OUT0 in uA at each of the 64 trim codes, from the trim.csv that the trim bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no trim readings {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != "code,iout0_ua":
+        raise MeasureError(f"{path} does not begin with the line code,iout0_ua")
+    readings = {}
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            code, value = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: not a code and a current: {line}") from None
+        if len(words) != 2 or not math.isfinite(value) or code in readings:
+            raise MeasureError(f"{path}: bad or repeated line {line}")
+        readings[code] = value
+    if sorted(readings) != list(range(64)):
+        raise MeasureError(f"{path} holds {len(readings)} codes, not 0 to 63 once each")
+    return [readings[code] for code in range(64)]
+
+
 def plot_enable(spec, run, pyplot):
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
@@ -172,6 +195,27 @@ def plot_mismatch(spec, run, pyplot):
     return figure
 
 
+def plot_trim(spec, run, pyplot):
+    figure, axis = pyplot.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        readings = trim_readings(spec / "trim" / corner / "trim.csv")
+        figures = read_figures(spec / "trim" / corner / "run.log")
+        if "code" not in figures:
+            raise MeasureError(f"the trim run at {corner} printed no code")
+        code = int(figures["code"])
+        line, = axis.plot(range(64), readings, label=f"{corner} process and resistors")
+        axis.plot([code], [readings[code]], marker="o", color=line.get_color())
+        print(f"{corner}: code {code}, {readings[code]:.3f} uA, {readings[0]:.3f} to {readings[63]:.3f} uA")
+    axis.axhline(10, color="0.5", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("OUT0 at 1.8 V and 27 C (uA)")
+    axis.set_title(f"Trim, extracted core and array, sign-off run of {run}", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "bias" / "spec"), help="spec folder of a signoff run")
@@ -184,7 +228,8 @@ def main():
     import matplotlib.pyplot as pyplot
 
     spec, out = Path(arguments.spec), Path(arguments.out)
-    for name, plot in [("enable", plot_enable), ("compliance", plot_compliance), ("mismatch", plot_mismatch)]:
+    for name, plot in [("enable", plot_enable), ("compliance", plot_compliance), ("mismatch", plot_mismatch),
+                       ("trim", plot_trim)]:
         print(f"plotting {name} from {spec}")
         figure = plot(spec, arguments.run, pyplot)
         figure.savefig(out / f"{name}.png", dpi=110)

@@ -128,7 +128,7 @@ SENSE = [
     ("xid", "ig VSS", "ig", 1, 1),
     ("xif", "VDD IARR", "ig", 4, 1),
     ("xif2", "VDD IAMP", "ig", 2, 1),
-    ("xcfs", "VSS VSS", "fs", 2, 2),
+    ("xcfs", "VSS VSS", "fs", 3, 2),
     ("xfin", "fb VSS", "fs", 0.5, 0.5),
     ("xfd", "VSS fs VSS", "vbn", 2.43, 4),
     ("xf2", "frs fg frs fg frs", "vbn", 9.715, 4),
@@ -155,7 +155,7 @@ SWITCHES = [
     ("xgin", "start_b VSS", "start", 0.5, 0.35),
     ("xhn", "slew VSS", "ks", 0.5, 0.35),
     ("xhc", "slew VSS", "start_b", 0.5, 0.35),
-    ("xrbn", "RUN_B VSS", "fb", 1, 0.35),
+    ("xrbn", "RUN_B VSS", "fb", 1, 1),
     ("xrn", "RUN VSS", "RUN_B", 2, 0.35),
     ("xcrn", "VSS VSS", "RUN", 2, 2),
     ("xfv", "vbp kw", "vbn", 2, 2),
@@ -175,7 +175,7 @@ PFETS = [
     ("xfip", "fb VDD", "fs", 1, 0.35),
     ("xrbp", "RUN_B VDD", "fb", 2, 0.35),
     ("xrp", "RUN VDD", "RUN_B", 4, 0.35),
-    ("xcrp", "VDD VDD", "RUN", 2, 2),
+    ("xcrp", "VDD VDD", "RUN", 4, 2),
     ("xgp", "start EN", "fb", 2, 0.35),
     ("xgip", "start_b VDD", "start", 1, 0.35),
     ("xhp", "slew start", "ks", 1, 0.35),
@@ -562,7 +562,7 @@ def draw_resistors(x, y, vss_low, vss_high, replica):
     to_vss(narrow[4][0], False)
 
     # stand xfrr under the replica, its top level with xrb's
-    frs = res_high_po(replica, y + 30.4 - 27.5, 0.35, 27.5)
+    frs = res_high_po(replica, y + 30.4 - 28.5, 0.35, 28.5)
     to_vss(frs[0], False)
     return {"ns": wide[1][1], "nb": narrow[0][1], "frs": frs[1]}
 

@@ -115,3 +115,32 @@ def test_spread_known_answer():
     assert sigma == pytest.approx(2.138089935, rel=1e-6)
     with pytest.raises(MeasureError):
         plots.spread([1.0])
+
+
+def test_trim_readings_in_code_order(tmp_path):
+    print("checking that trim readings come back by code whatever the line order")
+    path = tmp_path / "trim.csv"
+    lines = ["code,iout0_ua"] + [f"{code},{7.0 + 0.1 * code:.3f}" for code in reversed(range(64))]
+    path.write_text("\n".join(lines) + "\n")
+    readings = plots.trim_readings(path)
+    assert readings[0] == pytest.approx(7.0)
+    assert readings[32] == pytest.approx(10.2)
+    assert readings[63] == pytest.approx(13.3)
+
+
+def test_trim_readings_refuse_bad_files(tmp_path):
+    print("checking that a missing, short, repeated or garbled trim file fails")
+    good = ["code,iout0_ua"] + [f"{code},10.0" for code in range(64)]
+    cases = {
+        "short": good[:-1],
+        "repeated": good[:-1] + ["62,10.0"],
+        "garbled": good[:-1] + ["63,ten"],
+        "headless": good[1:],
+    }
+    for name, lines in cases.items():
+        path = tmp_path / f"{name}.csv"
+        path.write_text("\n".join(lines) + "\n")
+        with pytest.raises(MeasureError):
+            plots.trim_readings(path)
+    with pytest.raises(MeasureError):
+        plots.trim_readings(tmp_path / "missing.csv")
