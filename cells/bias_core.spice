@@ -191,7 +191,7 @@ xep7 g7 gb7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 xcbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp
 xcbn vbn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
 xcia IAMP EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears IAMP, which the amplifier no longer holds before the release
-xccn vcn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+xccn vcn EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow clamp, so xma's channel charge leaves nb without taking it below VSS
 
 * restart from zero current
 * A copy of the core pfet current holds sz high against a weak pull-down. When the

@@ -145,7 +145,7 @@ SWITCHES = [
     ("xtn1", "n1d VSS", "EN_B", 0.42, 0.5),
     ("xtn2", "n2d VSS", "EN_B", 0.42, 0.5),
     ("xcbn", "vbn VSS", "EN_B", 0.42, 2),
-    ("xccn", "vcn VSS", "EN_B", 0.42, 1),
+    ("xccn", "vcn VSS", "EN_B", 0.42, 3),
     ("xcia", "IAMP VSS", "EN_B", 1, 0.5),
     ("xma", "nb vcn nb vcn nb", "vcn", 5, 1),
     ("xfa", "vbp VSS", "slew", 1, 2),
