@@ -24,6 +24,6 @@ tran 2n 15u 0 4n
 * wrdata of all vectors writes the time scale a second time among the vectors.
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+option numdgt=9
 wrdata overstress.txt all
 .endc

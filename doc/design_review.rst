@@ -3,7 +3,9 @@ Design review
 
 The plan of the bias generator was reviewed twice before and during the first
 circuit, and the first circuit was reviewed once more before its core and
-mirror array were drawn. The first review found R1 to R8 and the plan was
+mirror array were drawn. The completed specification and the plan of the
+stages after it were reviewed last, and their findings U1 to U6 and V1 to V5
+close this page with their own runs. The first review found R1 to R8 and the plan was
 changed before any design work. The second review found three more cases, S1
 to S3, which were checked by simulation in the first circuit. The review of
 the first circuit found T1 to T6. Each row below gives the failing case, its
@@ -255,8 +257,8 @@ schematic's: the same bench on the schematic, also run on 2026-12-20
 (`signoff sim signoff/bias.toml dc --samples 30 --schematic`), gives 0.67% to
 0.96% and a replica sigma of 1.88%. The stretch row (0.5 us) is missed at every corner.
 
-Crossed corners
----------------
+Crossed corners of the first circuit
+------------------------------------
 
 Each block's shortest bench was run once outside CI at corners that cross the
 specification's ranges: slow and cold at the high supply, fast and hot at the
@@ -341,10 +343,156 @@ cold at 1.98 V (1.84 for the outputs with slow transistors, 1.52 for the PA
 with fast ones), because the fast start's weak kick is a fixed device whose
 current grows with the supply and at -40 C while the core current falls. The
 PA peaks at 2.15 times final when cold with low resistors, and RUN leaves the
-rails by 106 mV there. These cases stand in signoff/pending as
-crossed_corner_peaks. The phase margin is 50.8 deg or more at every
+rails by 106 mV there. Review finding U1 below takes these cases up. The phase margin is 50.8 deg or more at every
 crossing, but the loop deck's operating point needed ngspice's fallback at ss
 with low resistors and cold, and at fs, 1.8 V, 27 C. The saturation margins
 at the hot crossings are 118 mV or more (core, array cascodes and amplifier);
 the rows hold them at 125 C only. The locked corners were not changed.
 
+
+Review of the completed specification
+-------------------------------------
+
+With every locked row met on the extracted core and array, the landed macro
+was run outside the locked corners and in its application: at twelve
+crossings of the specification's range, with ripple on the supply that it
+shares with the PA, and with misused pins and odd enables. The failing cases
+were measured on that macro with the standard loads. The last column gives the
+runs of the repaired circuit: the sign-off run @@RUN@@ (runs/@@RUN@@-signoff.md),
+whose configuration signoff/crossed.toml holds the three worst crossings, and
+the scratch sweep named in the crossings table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ss, 1.98 V, -40 C, res high the outputs peaked at 1.84 and the PA
+       at 1.69 times final after enable; at ss, 1.62 V, -40 C, res low the PA
+       peaked at 2.15 and RUN fell 106 mV below VSS; ff and sf at 1.98 V,
+       -40 C reached 1.50 to 1.52.
+     - high
+     - The weak kick is mostly a copy of the core's nfet current, and the
+       release replica is half scale at L = 4, within about 20 mV of the
+       core's working point at every corner (doc/failures.rst). The
+       amplifier's catch holds GATE for its whole RC and no longer waits for
+       an overdriven mirror. RUN_B falls more slowly and RUN holds a larger
+       capacitor. No timer and no static current were added.
+     - signoff/crossed.toml, project rows at its three corners: @@U1@@
+   * - U2
+     - At fs, 1.62 V, 125 C, res high the enable settled in 1.88 us, 6%
+       inside 2 us, with the trim still to be added to VBP.
+     - medium
+     - VBP's gate area stays below the untrimmed core's (4510 um² against
+       4766 um²), and the earlier release at hot corners gives the core's
+       own loop less to do.
+     - crossed_settle at fs, 1.62 V, 125 C: @@U2@@
+   * - U3
+     - The PA ratio was +10.6% at fs, 1.62 V, 125 C, +12.8% at fs, 1.8 V,
+       27 C and -9.7% at sf, 1.98 V, -40 C. The kit shifts a device at a corner
+       by its instance width, and the bench's PA was one instance of w =
+       200 um against a replica of w = 4 um.
+     - high
+     - The bench's PA is a hundred instances of 2 um fingers and the replica
+       two, as they extract when drawn, and the PA's drain supply follows
+       VDD in every bench. The datasheet tells you to draw the PA so.
+     - pa_ratio at the locked corners and crossed_pa_ratio at the crossings:
+       @@U3@@
+   * - U4
+     - With 100 mV pp on VDD and the PA supply, OUT0 rippled 2.9% pp at
+       1 MHz and 6.6% at 20 MHz at tt, and 4.6% at 1 MHz at ss_cold. GATE
+       rippled 10.3 mV pp at 20 MHz.
+     - high
+     - The test multiplexer's select logic and pfet wells run from a 0.2 us
+       res_high_po and MIM filter. Making the core's outputs follow VDD did
+       not fit the enable time: see runs/attempts/supply_ripple_outputs.md.
+       GATE's ripple belongs to the amplifier and is left to its drawing.
+     - ripple bench at the locked corners, project row
+       supply_ripple_outputs: @@U4@@, open in signoff/pending with its three
+       attempts; gate_ripple_mv is printed and listed in signoff/pending.
+   * - U5
+     - In a fresh clone `make` failed at its first bench, because it built the
+       model but not the layout that the benches simulate.
+     - medium
+     - The sim target builds the layout and the model first and runs every
+       bench without mismatch.
+     - `make` in a fresh clone, run to its end: @@U5@@
+   * - U6
+     - The model's pins are bias_top's without TEST_EN, STROBE, PAD and the
+       trim pins, so it cannot replace bias_macro in a user's netlist.
+     - medium
+     - Left to the stage that draws the replica loop.
+     - not covered yet
+
+The twelve crossings of the review, the U2 crossing and sf, 1.98 V, -40 C,
+res low were run again on the repaired circuit with the enable, overstress and
+dc benches (`signoff sim` of each bench at each crossing, extracted core and
+array, not in CI). The three worst went into signoff/crossed.toml.
+
+@@CROSSTABLE@@
+
+Review of the plan for the next stages
+--------------------------------------
+
+One reviewer who had no part in the plan worked the trim, the crossings and
+the ripple through it by hand before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Six binary bits over a gain of 0.6 to 1.55 give a step of 1.5% of the
+       untrimmed current, 2.4 to 2.7% of 10 uA at ff_hot, so nearest-code
+       quantisation alone fails a 1% trimmed row on a quarter of the hot
+       samples.
+     - high
+     - The range is 0.68 to 1.31 of the untrimmed current at tt, a step of
+       1.0% of it.
+     - trim bench, trim_error and trim_step_max rows: @@V1@@
+   * - V2
+     - A part trimmed at 27 C is at least 14% off at one end of the
+       temperature range, while a search run anew at ss_cold and ss_hot would
+       have printed 1%.
+     - high
+     - The search runs at 1.8 V and 27 C at each process and resistor corner
+       and sample. The code found is held at the corner's own supply and
+       temperature, and the datasheet gives the trimmed current over
+       temperature.
+     - trim bench: the held-code rows and held_iout0_ua: @@V2@@
+   * - V3
+     - At 20 MHz each output's on transmission gate coupled about 70 fF from
+       VDD into its pin, about 9% pp at tt, which no repair in the core can
+       remove.
+     - high
+     - The select logic and the multiplexer's pfet wells run from VDD through
+       a res_high_po and MIM filter of about 0.2 us.
+     - ripple bench: 20 MHz at tt from 5.58% to 2.69% pp on the schematic
+       (runs/attempts/supply_ripple_outputs.md)
+   * - V4
+     - A trim search of separate runs at every corner and sample would add
+       about 18 minutes to CI, and equal binary units at the corners alone
+       never show a mismatch-driven negative step.
+     - medium
+     - One transient a corner and sample steps all 64 codes at 0.5 us each,
+       the search is replayed on its readings, and the smallest and largest
+       steps are rows at the corners and at 30 samples.
+     - trim bench: @@V4@@
+   * - V5
+     - Letting VBP's gate area grow 15% would take ss_hot from 1.78 to about
+       1.94 us and the fs crossing to about 2.04 us.
+     - medium
+     - Trim fingers of 1.5/4.5, shorter than the legs, keep VBP at 4510 um².
+       L = 3.5 um did not give a fifth of a unit in the kit's narrow-width
+       bins (doc/failures.rst).
+     - settle at the locked corners and crossed_settle: @@V5@@

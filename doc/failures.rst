@@ -274,6 +274,11 @@ Compliance steps missing from the record
    without saving the swept voltage, so ngspice stopped at the write and the
    row went unmeasured in a sign-off run. The deck now saves v(sweep).
 
+Overstress times written too coarsely
+   At fs, 1.8 V, 27 C the overstress deck's table, written with six digits,
+   held two equal times, and the excursion script refused it, as it must. The
+   deck now writes nine digits.
+
 Model and test mode
 -------------------
 

@@ -1,6 +1,6 @@
 # savestartbias: bias generator for a duty-cycled transmitter
 
-A bias generator hard macro on SKY130 at 1.8 V for a sub-6 GHz transmitter that bursts on and off between packets. A constant-gm beta multiplier sets a 10 uA master current, cascoded pfet legs copy it into a wide-swing nfet mirror array with eight 10 uA sink outputs, and a replica loop sets the class-AB gate line so that the PA driver carries 50 times the 20 uA of its 1:50 replica. EN low puts every block in power-down, and a transmission-gate multiplexer copies any one branch to a tester pad, stepped by a small sequencer on the kit's standard cells. The datasheet for users of the macro is doc/datasheet.md.
+A bias generator hard macro on SKY130 at 1.8 V for a sub-6 GHz transmitter that bursts on and off between packets. A constant-gm beta multiplier sets a 10 uA master current, which a 6-bit trim DAC scales from 0.68 to 1.31 times, pfet legs copy it into a wide-swing nfet mirror array with eight 10 uA sink outputs, and a replica loop sets the class-AB gate line so that the PA driver carries 50 times the 20 uA of its 1:50 replica. EN low puts every block in power-down, and a transmission-gate multiplexer copies any one branch to a tester pad, stepped by a small sequencer on the kit's standard cells. The datasheet for users of the macro is doc/datasheet.md.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), simulated with ngspice. The core and the mirror array are drawn as hard macros (see Layout), and the whole circuit is signed off with their extracted netlists in place of their schematics. The other blocks are simulated from their schematics with estimated wire loads. The sequencer is SystemVerilog (rtl/bias_seq.sv), taken through the kit's stock OpenROAD flow, and its routed netlist runs in ngspice on the kit's cell SPICE. A Verilog-A model (model/bias_gen.va), fitted from block runs at each corner, carries records too long for the transistors.
 
@@ -10,11 +10,11 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_p
  EN ──> bias_ctrl ──> EN, EN_B to every block but the amplifier
  TEST_EN ──> bias_ctrl_test ──> VDD_SEQ, SEQ_RST_N ──> bias_seq <── STROBE
                                  select clamps            │ SEL0..8
-                                     OUTI0..7                     OUT0..7
+ TRIM0..5 ─┐                         OUTI0..7                     OUT0..7
  bias_core ──IARR 20 uA──> bias_mirror ──────────> bias_testmux ───────────> loads
   beta multiplier, K = 8    ─ICAS 5 uA─>  2-unit diode,      │   ^              PAD ──> tester
-  res_high_po R, start-up                 8 outputs, ISNK    │   │ SEL0..8
-  and fast start                              │ ISNK          │
+  res_high_po R, start-up,                8 outputs, ISNK    │   │ SEL0..8
+  fast start and trim DAC                     │ ISNK          │
        ├──IAMP 5 uA──> bias_amp <─SENSE, REFN─┴─ bias_replica │
        └──RUN, RUN_B──┘   │ GATE                  ^ R_S, R_REF, 1:50 replica
                           └───────────────────────┴───────────┴──> GATE ──5 kOhm──> PA
@@ -23,17 +23,19 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_p
 | Cell | File | Contents |
 |---|---|---|
 | bias_ctrl | cells/bias_ctrl.spice | long-channel EN buffer driving EN and EN_B |
-| bias_core | cells/bias_core.spice | beta multiplier with K = 8 and a res_high_po R, nfet cascodes and their bias, fast start released by the core's own current, which also restarts a starved core, power-down switches and clamps, pfet legs IARR, ICAS and IAMP, and RUN, RUN_B once the fast start has let go |
+| bias_core | cells/bias_core.spice | beta multiplier with K = 8 and a res_high_po R, nfet cascodes and their bias, fast start released by the core's own current, which also restarts a starved core, power-down switches and clamps, pfet legs IARR, ICAS and IAMP, the trim DAC on IARR and ICAS, and RUN, RUN_B once the fast start has let go |
 | bias_mirror | cells/bias_mirror.spice | wide-swing cascoded nfet array: 2-unit reference diode, eight output units, the reference sink ISNK, cascode bias and clamps |
-| bias_replica | cells/bias_replica.spice | 1:50 replica of the PA finger (2 fingers, W = 4 um, L = 0.15 um), R_S of 2.2 kOhm and R_REF of two R_S units |
+| bias_replica | cells/bias_replica.spice | 1:50 replica of the PA finger (two instances of 2 um by 0.15 um, as a drawn replica extracts), R_S of 2.2 kOhm and R_REF of two R_S units |
 | bias_amp | cells/bias_amp.spice | NMOS-input folded cascode with its own bias from IAMP, compensation, start kick and gate-line clamp, enabled by RUN |
-| bias_testmux | cells/bias_testmux.spice | steering transmission gates per output, GATE to PAD, long-channel select gates gated by EN |
-| bias_top | cells/bias_top.spice | the analog top, `bias_top VDD VSS EN SEL0..SEL8 OUT0..OUT7 GATE PAD` |
+| bias_testmux | cells/bias_testmux.spice | steering transmission gates per output, GATE to PAD, long-channel select gates gated by EN, with the select logic and the pfet wells on a 0.2 us res_high_po and MIM filter from VDD |
+| bias_top | cells/bias_top.spice | the analog top, `bias_top VDD VSS EN TRIM0..TRIM5 SEL0..SEL8 OUT0..OUT7 GATE PAD` |
 | bias_ctrl_test | cells/bias_ctrl.spice | the sequencer's supply VDD_SEQ behind a long-channel pfet_01v8_hvt header that only TEST_EN turns on, its reset (asserted while TEST_EN is low, released about 0.1 us after it rises through a res_high_po and MIM RC) and long-channel clamps that hold SEL0..8 low while TEST_EN is low |
 | bias_seq | rtl/bias_seq.sv, cells/bias_seq.v, cells/bias_seq.spice | test sequencer: from reset in NONE, each STROBE rising edge steps OUT0 ... OUT7, GATE and wraps to OUT0; the routed Verilog and its SPICE on sky130_fd_sc_hd are generated by `make seq` |
-| bias_macro | cells/bias_macro.spice | the macro, `bias_macro VDD VSS EN TEST_EN STROBE OUT0..OUT7 GATE PAD` |
+| bias_macro | cells/bias_macro.spice | the macro, `bias_macro VDD VSS EN TRIM0..TRIM5 TEST_EN STROBE OUT0..OUT7 GATE PAD` |
 
-bias_core's ports are `VDD VSS EN EN_B IARR ICAS IAMP RUN RUN_B`. At enable, a strong kick slews VBP until a short copy of the core pfet conducts, a weak kick carries it on, and a copy of the core current lifts VBN, while ICAS and VCN are lifted with them. The fast start lets go when VBN passes the constant-gm point of a quarter-scale replica, and only then does RUN enable the amplifier, so neither the outputs nor the PA start before the core runs.
+bias_core's ports are `VDD VSS EN EN_B TRIM0 ... TRIM5 IARR ICAS IAMP RUN RUN_B`. At enable, a strong kick slews VBP until a short copy of the core pfet conducts, a weak kick carries it on, and a copy of the core current lifts VBN, while ICAS and VCN are lifted with them. Most of the weak kick is a copy of the core's nfet current, so it follows the core current over temperature and supply. The fast start lets go when VBN passes the constant-gm point of a half-scale replica of L = 4 um, and only then does RUN enable the amplifier, so neither the outputs nor the PA start before the core runs.
+
+The trim DAC sits on VBP beside the legs. IARR takes a base leg of 13 unit fingers (18/5) and trim fingers of 1.5/4.5, each a fifth of a unit at tt: three always on, bits 0 to 2 with 1, 2 and 4 fingers, and seven segments of 8 fingers that bits 3 to 5 switch as a thermometer code. ICAS takes 3 units and a quarter of the same trim, so the array's cascode bias follows the trimmed current. Each bit or segment steers its fingers into IARR or into a dump diode through a pair of pfet switches, so VBP's load is the same at every code. Code 32 gives the untrimmed current, and one code is 1.0% of it at tt. The pins are buffered by long-channel inverters and decoded by long-channel gates, which draw only leakage at a static code.
 
 ## Results
 
@@ -81,28 +83,31 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 
 You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3, OpenVAF, Icarus Verilog 12 or later, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen, KLayout and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
-    make         # simulate every bench of the whole circuit at tt and print its figures
+    make         # draw the layout, compile the model, then simulate every bench of the whole
+                 # circuit at tt without mismatch and print its figures
     make model   # compile model/bias_gen.va with OpenVAF into build/model/bias_gen.osdi
     make seq     # run the sequencer's stock flow into build/seq and write its netlists there
     make test    # what CI runs: the pytest tests, the layout, the sequencer's flow and the model, then
-                 # signoff run on signoff/bias.toml, signoff/core.toml and signoff/schematic.toml,
-                 # then signoff/pending
+                 # signoff run on signoff/bias.toml, signoff/core.toml, signoff/schematic.toml and
+                 # signoff/crossed.toml, then signoff/pending
 
-`make layout` needs PYTHON_EXE, a Python with the klayout module. `make model` needs openvaf, and the model bench needs its output, so `make test` and `make sim` compile it first. `make record` reruns the three sign-offs and keeps their tables in runs/, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic. `make plots RUN=DATE` draws the datasheet's plots from the last `make record`, and `make long-record` runs the model through 1000 bursts (see Model).
+`make layout` needs PYTHON_EXE, a Python with the klayout module. The benches simulate the drawn core and array from build/gds/, so `make`, `make test` and `make record` draw them first. `make model` needs openvaf, and the model bench needs its output, so `make test` and `make sim` compile it first. `make record` reruns the four sign-offs and keeps their tables in runs/ under the day, or under RECORD if you give it, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic. `make plots RUN=DATE` draws the datasheet's plots from the last `make record`, and `make long-record` runs the model through 1000 bursts (see Model).
+
+Every deck ties the TRIM pins to code 32, the untrimmed current, through benches/loads/trim.spice, and every locked row is judged there. That file reads the code from the parameter `code`, so `signoff sim signoff/bias.toml BENCH --corner tt --at code=45` runs a bench at another code. Only the trim bench moves the code itself.
 
 The committed cells/bias_seq.v and cells/bias_seq.spice are what `make seq` writes, and the sign-off checks that the two are equal (its rebuilt check). After a change to rtl/bias_seq.sv or the flow, run `make seq` and copy both from build/seq/.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spice, or cells/bias_macro.spice where the sequencer takes part, and takes its supply from the corner. Outputs carry 1 pF and a 0.9 V source through 1 kOhm, digital inputs come through 1 kOhm with 1 ns edges, PAD carries 20 pF, and the PA is an nfet_01v8 of 200 um by 0.15 um (100 fingers) on 2 nH and 4.4 Ohm from its own supply, with its gate on GATE through a 5 kOhm res_high_po.
+Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spice, or cells/bias_macro.spice where the sequencer takes part, and takes its supply from the corner. Outputs carry 1 pF and a 0.9 V source through 1 kOhm, digital inputs come through 1 kOhm with 1 ns edges, PAD carries 20 pF, and the PA is a hundred nfet_01v8 instances of 2 um by 0.15 um, each its own instance as a drawn PA extracts, on 2 nH and 4.4 Ohm from a copy of VDD, with its gate on GATE through a 5 kOhm res_high_po. The copy carries VDD's ripple to the PA's drain, as the shared rail does, while the deck's VDD source carries only the macro's own current.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| dc | enables at 1 us and averages the last microsecond of 20 us | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
+| dc | enables at 1 us and averages the last microsecond of 20 us; the replica current is the sum of its two fingers | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
 | enable | raises EN after 10 us of power-down and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band, and the peaks within 2 us of each rising edge | settle_us, peak_out_ratio, peak_pa_ratio, peak_gate_v |
 | startup | ramps VDD in {tramp} with EN tied to VDD, against a run started on the core's operating point | error_pct |
 | compliance | holds the outputs at 0.9 V, then steps them from 0.35 V to 1.5 V in 50 mV steps | dev_pct |
-| powerdown | bias_macro with TEST_EN and STROBE low: averages the VDD current over 5 us after 20 us of power-down | idd_na |
+| powerdown | bias_macro with TEST_EN and STROBE low: averages the VDD current over 5 us after 20 us of power-down, at code 32, the code that leaks most | idd_na |
 | loop | breaks GATE between the amplifier and the replica with a double-injection probe | pm_deg, ugf_mhz |
 | overstress | enables after 3 us of power-down, powers down, enables again after a 0.2 us gap and powers down, in 15 us; benches/excursion.py finds the largest swing of any bias_core net above VDD or below 0 V | excursion_mv |
 | saturation | the dc bench's operating point, read from Vds and Vdsat of the stack devices | sat_core_mv, sat_array_mv, sat_amp_mv |
@@ -110,10 +115,16 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | testmode | bias_macro: reads every output and GATE in normal mode, raises TEST_EN, then strobes every 2 us; a tester holds PAD at 0.9 V through 1 kOhm for OUT0 to OUT7, forces it to the normal-mode GATE voltage before the GATE strobe and lets go 0.6 us after it | pad_err_pct, open_pin_pct |
 | seqreset | bias_ctrl_test and the routed sequencer: VDD ramps in 1 ms with TEST_EN low, then two strobes, a 100 ns TEST_EN low pulse and one more strobe; every select is read at six times | wrong_selects |
 | drain | the dc bench with the PA's drain supply 100 mV and 50 mV below VDD, at VDD and 20 mV and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
+| ripple | enables, then puts 100 mV pp on VDD and the PA's drain at 1 MHz, and again at 20 MHz, and reads five and forty periods of steady ripple | out_ripple_pct (worst output pin current, pp over mean, and worst tone), gate_ripple_mv, pa_ripple_pct, and the same for each tone |
+| trim | one command bench (benches/trim_bench.py): at 1.8 V and 27 C whatever the corner's own supply and temperature, enables and steps TRIM through the 64 codes at 0.5 us each, replays the production search on OUT0's readings, then holds the code found at the corner's own supply and temperature for an enable, the operating point and, at ss_cold, the compliance steps; mismatch samples run the sweep alone | trimmed_err_pct, code, step_min_pct, step_max_pct, gain_low, gain_high, held_settle_us, held_ratio_err_pct, held_dev_pct, held_iout0_ua |
 | logic | Icarus Verilog: the self-checking sequence bench and the reset test, on rtl/bias_seq.sv and on the routed cells/bias_seq.v with the kit's functional cell models (benches/logic.py) | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow on bias_seq (flow/run.sh), its worst setup and hold slack at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, and the router's DRC, antenna and Magic DRC counts of the final GDS | slack_ns, violations |
 
 The peak figures of the enable bench are ratios to the value just before EN falls, and the gate peak is in volts. A peak ratio of an output is the worst of the eight.
+
+The production search in the trim bench is a successive approximation from the most significant bit, which keeps a bit while OUT0 is at most 10 uA, followed by a comparison with the next code up that keeps the nearer of the two. The steps are read as a percentage of OUT0 at the code found.
+
+signoff/crossed.toml runs the enable, overstress and dc benches at the three worst crossings of the specification's range, which the design review names, with project rows only.
 
 The saturation bench reads device quantities, which the extracted netlists of bias_core and bias_mirror renumber, so it runs on the schematic alone under signoff/schematic.toml. Every other bench reads node voltages by their schematic names and branch currents of sources, and can run on the extracted netlists.
 
@@ -175,20 +186,20 @@ The model clears its count of enabled time within a few nanoseconds of power-dow
 
 ## Layout
 
-bias_core and bias_mirror are drawn as hard macros by layout/draw.py, straight from the kit's layers with the klayout module of PYTHON_EXE. `make layout` writes build/gds/, and `make pictures` renders doc/bias_core.png and doc/bias_mirror.png from it. `signoff run signoff/core.toml` checks both macros: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, capacitance extraction, and one block bench for each macro on its extracted netlist.
+bias_core and bias_mirror are drawn as hard macros by layout/bias_core.py and layout/bias_mirror.py, straight from the kit's layers with the klayout module of PYTHON_EXE and the device helpers of layout/devices.py. `make layout` writes build/gds/, and `make pictures` renders doc/bias_core.png and doc/bias_mirror.png from it. `signoff run signoff/core.toml` checks both macros: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, capacitance extraction, and one block bench for each macro on its extracted netlist.
 
 | Cell | Size | Area |
 |---|---|---|
-| bias_core | 154.4 x 153.6 um | 23,714 um² |
+| bias_core | 154.4 x 227.8 um | 35,173 um² |
 | bias_mirror | 112.7 x 21.9 um | 2,471 um² |
 
-In bias_core, M1 is the centre of a 3 x 3 common centroid of unit devices with the eight M2 units around it, inside a ring of shorted dummy units. The six segments of R stand side by side between two shorted dummy segments. xp1, xp2 and the legs are unit fingers of 18/5 in two rows with a dummy finger at each row end. Every one of xp1, xp2, xla, xlb and xpb has its centroid at the middle of the rows, and xp1, xp2, xla and xlb each have two fifths of their fingers in the lower row. The cascodes xnc1 and xnc2 sit side by side above the array. The other devices are placed by function in three nfet rows and one pfet row, each with a routing channel of one met2 track per net above it, and met3 risers join the channels. vbp, vbn, vcn and IARR run on metal 1 um wide.
+In bias_core, M1 is the centre of a 3 x 3 common centroid of unit devices with the eight M2 units around it, inside a ring of shorted dummy units. The six segments of R stand side by side between two shorted dummy segments. xp1, xp2 and the legs are 43 unit fingers of 18/5 in two rows of 22 and 21 with a dummy finger at each row end, the lower row set half a finger off the upper so that both share one middle. xp1, xp2 and xla have their centroids at that middle, xlc, xld and xpb within 2.7 um of it (odd counts and a lone pair). The 82 trim fingers of 1.5/4.5 take four rows of their own in the same n-well, above the legs, with a dummy at each row end. Every segment has one pair in each row, placed so that the four offsets cancel, and the smaller bits sit near the middle. The steering switches, the trim logic and the dump diode are above the trim rows. The cascodes xnc1 and xnc2 sit side by side above the array. The other devices are placed by function in three nfet rows and one pfet row, each with a routing channel of one met2 track per net above it, and met3 risers join the channels. vbp, vbn, vcn and IARR run on metal 1 um wide.
 
 In bias_mirror, the two diode units sit at the centre of one row of equal units with ISNK's unit between them and four outputs on each side, a shorted dummy at each end, and the cascodes in a second row in the same order.
 
 The block bench benches/core_block.sp enables bias_core after 3 us of power-down, feeds IARR and ICAS into bias_mirror with the standard output loads and loads IAMP with a diode-connected nfet. It prints IARR averaged over the last microsecond of 20 us as iarr_ua.
 
-The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run of 2026-12-20 (runs/2026-12-20-signoff.md).
+The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run @@RUN@@ (runs/@@RUN@@-signoff.md).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

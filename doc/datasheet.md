@@ -1,17 +1,18 @@
 # Bias generator macro for a duty-cycled transmitter
 
-The bias generator is a hard macro on SKY130 for a sub-6 GHz transmitter at 1.8 V that bursts on and off between packets. It gives eight 10 uA sink outputs for DAC cells and dividers, and a class-AB gate line that sets the PA driver's quiescent current to 50 times that of a 1:50 replica. A constant-gm reference sets every current, so each output and the PA current follow the process in the same way. EN powers the whole macro down between bursts, and a test mode copies any one branch to a tester pad under a small sequencer.
+The bias generator is a hard macro on SKY130 for a sub-6 GHz transmitter at 1.8 V that bursts on and off between packets. It gives eight 10 uA sink outputs for DAC cells and dividers, and a class-AB gate line that sets the PA driver's quiescent current to 50 times that of a 1:50 replica. A constant-gm reference sets every current, so each output and the PA current follow the process in the same way, and a 6-bit trim code set at production test takes out the process and resistor spread. EN powers the whole macro down between bursts, and a test mode copies any one branch to a tester pad under a small sequencer.
 
 Every figure below names its source and its run. Extracted means that the reference core (bias_core) and the mirror array (bias_mirror) were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. Schematic means that every block was simulated from its schematic. Model means the Verilog-A model model/bias_gen.va. The sign-off run of 2026-12-20 is kept in runs/2026-12-20-signoff.md and the schematic run of the same day in runs/2026-12-20-schematic.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, low) and ff_hot (1.98 V, 125 C, low).
 
 ## Pins
 
-The subcircuit is `bias_macro VDD VSS EN TEST_EN STROBE OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 GATE PAD` in cells/bias_macro.spice.
+The subcircuit is `bias_macro VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TEST_EN STROBE OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 GATE PAD` in cells/bias_macro.spice.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | the macro's one supply |
 | EN | input | 1.8 V CMOS | high: on; low: power-down |
+| TRIM5 to TRIM0 | input | 1.8 V CMOS, static | trim code 0 to 63, TRIM0 the least significant; 32 gives the untrimmed current |
 | TEST_EN | input | 1.8 V CMOS | high: test mode, sequencer powered; low: sequencer off and reset, pad open |
 | STROBE | input | 1.8 V CMOS | each rising edge steps the next branch onto PAD |
 | OUT0 to OUT7 | output | 0.35 to 1.5 V | 10 uA sinks at typical |
@@ -20,7 +21,8 @@ The subcircuit is `bias_macro VDD VSS EN TEST_EN STROBE OUT0 OUT1 OUT2 OUT3 OUT4
 
 The pins have these rules:
 
-- The PA's drain supply must be the macro's VDD, within 100 mV below and 20 mV above it (see PA bias).
+- The PA's drain supply must be the macro's VDD, within @@WINDOW@@ of it (see PA bias).
+- Hold TRIM5 to TRIM0 static, tied to VDD or VSS or driven from a register on VDD. Their buffers draw only leakage at any code, and the code takes effect within 0.1 us of a change.
 - TEST_EN must stay low until VDD has reached 1.62 V. A low pulse on TEST_EN of at least 100 ns resets the sequencer to NONE. After TEST_EN rises, wait at least 5 us before the first strobe, because the reset is released about 0.1 us after TEST_EN and the test path must settle.
 - STROBE must stay high for at least 100 ns. Every select is low while STROBE is high, and the next one rises on the falling edge, so no two branches meet on PAD.
 - Keep TEST_EN low in normal operation. The sequencer's supply is then off and its selects are clamped low.
