@@ -45,8 +45,8 @@ let ratio_p20_pct = ratios[3]
 let ratio_p50_pct = ratios[4]
 let slope_pct_per_mv = (ratios[4] - ratios[1])/100
 let window_err_pct = abs(ratios[0])
-if abs(ratios[3]) > window_err_pct
-  let window_err_pct = abs(ratios[3])
+if abs(ratios[4]) > window_err_pct
+  let window_err_pct = abs(ratios[4])
 end
 print ratio_m100_pct ratio_m50_pct ratio_0_pct ratio_p20_pct ratio_p50_pct slope_pct_per_mv window_err_pct
 .endc
