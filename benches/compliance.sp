@@ -1,5 +1,6 @@
 * Bias generator output compliance
 .include ../cells/bias_top.spice
+.include loads/pa_drive.spice
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice

@@ -1,7 +1,8 @@
 * Bias generator operating point after enable
 .include ../cells/bias_top.spice
 .include loads/outputs.spice
-.include loads/pa.spice
+.include loads/pa_drive.spice
+.include loads/pa_fingers.spice
 .include loads/pad.spice
 .include loads/selects.spice
 .include loads/trim.spice
@@ -18,11 +19,11 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 .control
 save i(vdd) i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
 + @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id]
-tran 5n 20u
+tran 5n 10u
 
 * average the last microsecond
 foreach k 0 1 2 3 4 5 6 7
-  meas tran sink$k avg i(vl$k) from=19u to=20u
+  meas tran sink$k avg i(vl$k) from=9u to=10u
   let iout{$k}_ua = -sink$k*1e6
   print iout{$k}_ua
 end
@@ -30,11 +31,11 @@ foreach k 0 1 2 3 4 5 6 7
   let iout_ua = iout{$k}_ua
   print iout_ua
 end
-meas tran pa avg i(vipa) from=19u to=20u
-meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-meas tran supply avg i(vdd) from=19u to=20u
-meas tran vgate avg v(gate) from=19u to=20u
+meas tran pa avg i(vipa) from=9u to=10u
+meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran supply avg i(vdd) from=9u to=10u
+meas tran vgate avg v(gate) from=9u to=10u
 let ipa_ma = pa*1e3
 let replica = replica0 + replica1
 let irep_ua = replica*1e6

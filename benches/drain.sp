@@ -1,6 +1,7 @@
 * PA current against a PA drain supply apart from VDD
 .include ../cells/bias_top.spice
 .include loads/outputs.spice
+.include loads/pa_drive.spice
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice
@@ -29,10 +30,10 @@ let ratios = vector(5)
 let index = 0
 while index < 5
   alter vpa_offset dc = offsets[index]/1000
-  tran 5n 15u
-  meas tran pa avg i(vipa) from=14u to=15u
-  meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
-  meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=14u to=15u
+  tran 5n 10u
+  meas tran pa avg i(vipa) from=9u to=10u
+  meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+  meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
   let ratios[index] = 100*(pa/(50*(replica0 + replica1)) - 1)
   let index = index + 1
 end

@@ -123,6 +123,7 @@ def block_deck(settings_found, device, title):
     return f"""* {title}
 .include {settings_found['header']}
 {device['include']}
+.include {Path.cwd() / LOADS / 'pa_drive.spice'}
 .include {Path.cwd() / LOADS / 'pa.spice'}
 .include {Path.cwd() / LOADS / 'trim.spice'}
 .option method=gear
@@ -150,6 +151,7 @@ def burst_deck(settings_found, device, title):
 .include {settings_found['header']}
 {device['include']}
 .include {Path.cwd() / LOADS / 'outputs.spice'}
+.include {Path.cwd() / LOADS / 'pa_drive.spice'}
 .include {Path.cwd() / LOADS / 'pa.spice'}
 .include {Path.cwd() / LOADS / 'trim.spice'}
 {device['extra']}

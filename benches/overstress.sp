@@ -1,6 +1,7 @@
 * Bias generator node overstress at enable
 .include ../cells/bias_top.spice
 .include loads/outputs.spice
+.include loads/pa_drive.spice
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/selects.spice

@@ -1,6 +1,7 @@
 * Bias generator power-down supply current
 .include ../cells/bias_macro.spice
 .include loads/outputs.spice
+.include loads/pa_drive.spice
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/trim.spice

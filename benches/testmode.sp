@@ -1,6 +1,7 @@
 * Bias generator test mode through the pad
 .include ../cells/bias_macro.spice
 .include loads/outputs.spice
+.include loads/pa_drive.spice
 .include loads/pa.spice
 .include loads/pad.spice
 .include loads/trim.spice

@@ -92,7 +92,7 @@ def trim_held_ties(code):
     return "\n".join(f"rtrim{bit} trim{bit} {'vdd' if high else '0'} 1k" for bit, high in enumerate(bit_levels(code)))
 
 
-def deck(found, folder, title, stimulus, saved, stop, step, table, loads=("outputs", "pa", "pad", "selects"),
+def deck(found, folder, title, stimulus, saved, stop, step, table, loads=("outputs", "pa_drive", "pa", "pad", "selects"),
          conditions=""):
     includes = "\n".join(f".include {Path.cwd() / LOADS / f'{load}.spice'}" for load in loads)
     return f"""* {title}
@@ -123,8 +123,10 @@ def sweep_deck(found, folder):
         trim_sweep_sources(),
     ])
     saved = "v(vdd) v(en) i(vl0) " + " ".join(f"v(trim{bit})" for bit in range(BITS))
+    # Mismatch samples run this deck, so every PA finger takes its own draw.
+    loads = ("outputs", "pa_drive", "pa_fingers", "pad", "selects")
     return deck(found, folder, "Bias generator trim sweep at the production condition", stimulus, saved,
-                SWEEP_STOP, SWEEP_STEP, "sweep.txt", conditions=conditions)
+                SWEEP_STOP, SWEEP_STEP, "sweep.txt", loads=loads, conditions=conditions)
 
 
 def replica_probes(netlist):
@@ -178,7 +180,7 @@ def compliance_deck(found, folder, code):
     ])
     saved = "v(sweep) " + " ".join(f"i(vm{number})" for number in range(8))
     return deck(found, folder, f"Bias generator output compliance at trim code {code}", stimulus, saved,
-                COMPLIANCE_STOP, COMPLIANCE_STEP, "compliance.txt", loads=("pa", "pad", "selects"))
+                COMPLIANCE_STOP, COMPLIANCE_STEP, "compliance.txt", loads=("pa_drive", "pa", "pad", "selects"))
 
 
 def code_readings(table, vdd=PRODUCTION_VDD):

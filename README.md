@@ -99,11 +99,11 @@ The committed cells/bias_seq.v and cells/bias_seq.spice are what `make seq` writ
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spice, or cells/bias_macro.spice where the sequencer takes part, and takes its supply from the corner. Outputs carry 1 pF and a 0.9 V source through 1 kOhm, digital inputs come through 1 kOhm with 1 ns edges, PAD carries 20 pF, and the PA is a hundred nfet_01v8 instances of 2 um by 0.15 um, each its own instance as a drawn PA extracts, on 2 nH and 4.4 Ohm from a copy of VDD, with its gate on GATE through a 5 kOhm res_high_po. The copy carries VDD's ripple to the PA's drain, as the shared rail does, while the deck's VDD source carries only the macro's own current.
+Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spice, or cells/bias_macro.spice where the sequencer takes part, and takes its supply from the corner. Outputs carry 1 pF and a 0.9 V source through 1 kOhm, digital inputs come through 1 kOhm with 1 ns edges, PAD carries 20 pF, and the PA is a hundred fingers of nfet_01v8, each 2 um by 0.15 um, on 2 nH and 4.4 Ohm from a copy of VDD, with its gate on GATE through a 5 kOhm res_high_po (benches/loads/pa_drive.spice). The kit's corner models shift a device by its instance width, so the fingers are 2 um instances as a drawn PA extracts: one instance with m = 100 in benches/loads/pa.spice, which gives the same current at a corner, and a hundred instances in benches/loads/pa_fingers.spice for the benches that draw mismatch (dc and the trim sweep), since copies made with m share one draw. The copy of VDD carries its ripple to the PA's drain, as the shared rail does, while the deck's VDD source carries only the macro's own current.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| dc | enables at 1 us and averages the last microsecond of 20 us; the replica current is the sum of its two fingers | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
+| dc | enables at 1 us and averages the last microsecond of 10 us; the PA is a hundred instances so that every finger draws its own mismatch, and the replica current is the sum of its two fingers | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
 | enable | raises EN after 10 us of power-down and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band, and the peaks within 2 us of each rising edge | settle_us, peak_out_ratio, peak_pa_ratio, peak_gate_v |
 | startup | ramps VDD in {tramp} with EN tied to VDD, against a run started on the core's operating point | error_pct |
 | compliance | holds the outputs at 0.9 V, then steps them from 0.35 V to 1.5 V in 50 mV steps | dev_pct |
@@ -114,7 +114,7 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | model | fits the Verilog-A model from block runs, then runs it and the whole circuit through a static period and a 2 us and a 5 us burst (benches/model_bench.py) | iout_err_pct, burst_err_pct, the burst charges and the fitted parameters |
 | testmode | bias_macro: reads every output and GATE in normal mode, raises TEST_EN, then strobes every 2 us; a tester holds PAD at 0.9 V through 1 kOhm for OUT0 to OUT7, forces it to the normal-mode GATE voltage before the GATE strobe and lets go 0.6 us after it | pad_err_pct, open_pin_pct |
 | seqreset | bias_ctrl_test and the routed sequencer: VDD ramps in 1 ms with TEST_EN low, then two strobes, a 100 ns TEST_EN low pulse and one more strobe; every select is read at six times | wrong_selects |
-| drain | the dc bench with the PA's drain supply 100 mV and 50 mV below VDD, at VDD and 20 mV and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
+| drain | the dc bench with the PA's drain supply 100 mV and 50 mV below VDD, at VDD and 20 mV and 50 mV above; window_err_pct is the worse of 100 mV below and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
 | ripple | enables, then puts 100 mV pp on VDD and the PA's drain at 1 MHz, and again at 20 MHz, and reads five and forty periods of steady ripple | out_ripple_pct (worst output pin current, pp over mean, and worst tone), gate_ripple_mv, pa_ripple_pct, and the same for each tone |
 | trim | one command bench (benches/trim_bench.py): at 1.8 V and 27 C whatever the corner's own supply and temperature, enables and steps TRIM through the 64 codes at 0.5 us each, replays the production search on OUT0's readings, then holds the code found at the corner's own supply and temperature for an enable, the operating point and, at ss_cold, the compliance steps; mismatch samples run the sweep alone | trimmed_err_pct, code, step_min_pct, step_max_pct, gain_low, gain_high, held_settle_us, held_ratio_err_pct, held_dev_pct, held_iout0_ua |
 | logic | Icarus Verilog: the self-checking sequence bench and the reset test, on rtl/bias_seq.sv and on the routed cells/bias_seq.v with the kit's functional cell models (benches/logic.py) | failures, unknown_outputs |
