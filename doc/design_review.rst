@@ -358,7 +358,7 @@ was run outside the locked corners and in its application: at twelve
 crossings of the specification's range, with ripple on the supply that it
 shares with the PA, and with misused pins and odd enables. The failing cases
 were measured on that macro with the standard loads. The last column gives the
-runs of the repaired circuit: the sign-off run @@RUN@@ (runs/@@RUN@@-signoff.md),
+runs of the repaired circuit: the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md),
 whose configuration signoff/crossed.toml holds the three worst crossings, and
 the scratch sweep named in the crossings table below.
 
@@ -383,7 +383,10 @@ the scratch sweep named in the crossings table below.
        amplifier's catch holds GATE for its whole RC and no longer waits for
        an overdriven mirror. RUN_B falls more slowly and RUN holds a larger
        capacitor. No timer and no static current were added.
-     - signoff/crossed.toml, project rows at its three corners: @@U1@@
+     - signoff/crossed.toml, project rows at its three corners: output peaks at most 1.44 (ss, 1.98 V,
+       -40 C, res high), PA peaks at most 1.33 and excursion at most 89.8 mV
+       (ss, 1.62 V, -40 C, res low), settling at most 1.73 us; at the locked
+       corners 1.31 and 1.21 (ss_cold)
    * - U2
      - At fs, 1.62 V, 125 C, res high the enable settled in 1.88 us, 6%
        inside 2 us, with the trim still to be added to VBP.
@@ -391,7 +394,7 @@ the scratch sweep named in the crossings table below.
      - VBP's gate area stays below the untrimmed core's (4510 um² against
        4766 um²), and the earlier release at hot corners gives the core's
        own loop less to do.
-     - crossed_settle at fs, 1.62 V, 125 C: @@U2@@
+     - crossed_settle at fs, 1.62 V, 125 C: 1.73 us
    * - U3
      - The PA ratio was +10.6% at fs, 1.62 V, 125 C, +12.8% at fs, 1.8 V,
        27 C and -9.7% at sf, 1.98 V, -40 C. The kit shifts a device at a corner
@@ -402,7 +405,10 @@ the scratch sweep named in the crossings table below.
        two, as they extract when drawn, and the PA's drain supply follows
        VDD in every bench. The datasheet tells you to draw the PA so.
      - pa_ratio at the locked corners and crossed_pa_ratio at the crossings:
-       @@U3@@
+       +1.72 to +2.30% at the locked corners, +1.63 to +2.22% at the three crossings,
+       +1.63 to +2.50% over all fourteen crossings (table below). The drain
+       window is now 100 mV below to 50 mV above VDD (pa_drain_window, worst
+       4.42% at ss_cold)
    * - U4
      - With 100 mV pp on VDD and the PA supply, OUT0 rippled 2.9% pp at
        1 MHz and 6.6% at 20 MHz at tt, and 4.6% at 1 MHz at ss_cold. GATE
@@ -413,7 +419,8 @@ the scratch sweep named in the crossings table below.
        not fit the enable time: see runs/attempts/supply_ripple_outputs.md.
        GATE's ripple belongs to the amplifier and is left to its drawing.
      - ripple bench at the locked corners, project row
-       supply_ripple_outputs: @@U4@@, open in signoff/pending with its three
+       supply_ripple_outputs: 2.74% pp at 1 MHz and 5.18% at 20 MHz at tt, 4.41% and 8.46% at
+       ss_cold (extracted), open in signoff/pending with its three
        attempts; gate_ripple_mv is printed and listed in signoff/pending.
    * - U5
      - In a fresh clone `make` failed at its first bench, because it built the
@@ -431,10 +438,108 @@ the scratch sweep named in the crossings table below.
 
 The twelve crossings of the review, the U2 crossing and sf, 1.98 V, -40 C,
 res low were run again on the repaired circuit with the enable, overstress and
-dc benches (`signoff sim` of each bench at each crossing, extracted core and
-array, not in CI). The three worst went into signoff/crossed.toml.
+dc benches (scratch `signoff sim` runs of each bench at each crossing on
+2026-12-20, extracted core and array, at the commit that added the slower
+cascode bias clamp, and not in CI; the overstress run at fs, 1.8 V, 27 C was
+repeated once its table was written with nine digits). The three worst went
+into signoff/crossed.toml: the highest output peak, the highest PA peak and
+the slowest settling. The worst excursion,
+90 mV, is at the locked ss_cold.
 
-@@CROSSTABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Crossing
+     - Output peak
+     - PA peak
+     - Settling
+     - Excursion
+     - PA ratio
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 1.44
+     - 1.19
+     - 1.33 us
+     - 86 mV
+     - +1.63%
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 1.26
+     - 1.33
+     - 1.60 us
+     - 90 mV
+     - +1.76%
+   * - ff, 1.62 V, 125 C, res and cap low
+     - 1.00
+     - 1.00
+     - 1.63 us
+     - 69 mV
+     - +2.50%
+   * - ff, 1.62 V, 125 C, res and cap high
+     - 1.00
+     - 1.00
+     - 1.72 us
+     - 62 mV
+     - +2.35%
+   * - ff, 1.62 V, -40 C, res and cap high
+     - 1.15
+     - 1.08
+     - 1.17 us
+     - 88 mV
+     - +1.87%
+   * - ss, 1.98 V, 125 C, res and cap high
+     - 1.10
+     - 1.00
+     - 0.99 us
+     - 70 mV
+     - +1.88%
+   * - sf, 1.8 V, 27 C
+     - 1.15
+     - 1.04
+     - 1.15 us
+     - 82 mV
+     - +1.84%
+   * - fs, 1.8 V, 27 C
+     - 1.09
+     - 1.04
+     - 0.89 us
+     - 68 mV
+     - +1.92%
+   * - tt, 1.62 V, -40 C, res and cap high
+     - 1.22
+     - 1.14
+     - 1.40 us
+     - 89 mV
+     - +1.80%
+   * - ff, 1.98 V, -40 C, res and cap low
+     - 1.23
+     - 1.12
+     - 0.96 us
+     - 85 mV
+     - +1.81%
+   * - sf, 1.62 V, 125 C, res and cap high
+     - 1.00
+     - 1.00
+     - 1.56 us
+     - 72 mV
+     - +2.15%
+   * - fs, 1.98 V, -40 C, res and cap low
+     - 1.24
+     - 1.18
+     - 1.01 us
+     - 84 mV
+     - +1.79%
+   * - fs, 1.62 V, 125 C, res and cap high
+     - 1.00
+     - 1.00
+     - 1.73 us
+     - 57 mV
+     - +2.22%
+   * - sf, 1.98 V, -40 C, res and cap low
+     - 1.30
+     - 1.15
+     - 1.10 us
+     - 90 mV
+     - +1.70%
 
 Review of the plan for the next stages
 --------------------------------------
@@ -459,7 +564,9 @@ the ripple through it by hand before any of it was built.
      - high
      - The range is 0.68 to 1.31 of the untrimmed current at tt, a step of
        1.0% of it.
-     - trim bench, trim_error and trim_step_max rows: @@V1@@
+     - trim bench, trim_error and trim_step_max rows: trimmed OUT0 within 0.34% of 10 uA at every
+       corner and 0.50% over 30 samples; largest step 1.24% of OUT0 at the
+       code found (ff_hot)
    * - V2
      - A part trimmed at 27 C is at least 14% off at one end of the
        temperature range, while a search run anew at ss_cold and ss_hot would
@@ -469,7 +576,9 @@ the ripple through it by hand before any of it was built.
        and sample. The code found is held at the corner's own supply and
        temperature, and the datasheet gives the trimmed current over
        temperature.
-     - trim bench: the held-code rows and held_iout0_ua: @@V2@@
+     - trim bench: the held-code rows and held_iout0_ua: at ss_cold the held code settles in 1.57 us with a PA ratio of
+       +2.05% and a compliance of 0.17%; the trimmed OUT0 is 8.76 uA at
+       -40 C and 12.17 to 12.28 uA at 125 C (datasheet, Trim)
    * - V3
      - At 20 MHz each output's on transmission gate coupled about 70 fF from
        VDD into its pin, about 9% pp at tt, which no repair in the core can
@@ -487,7 +596,8 @@ the ripple through it by hand before any of it was built.
      - One transient a corner and sample steps all 64 codes at 0.5 us each,
        the search is replayed on its readings, and the smallest and largest
        steps are rows at the corners and at 30 samples.
-     - trim bench: @@V4@@
+     - trim bench: one transient of 37.5 us a corner and sample; the smallest step is
+       0.82% at the corners (ss_cold) and 0.69% over the samples
    * - V5
      - Letting VBP's gate area grow 15% would take ss_hot from 1.78 to about
        1.94 us and the fs crossing to about 2.04 us.
@@ -495,4 +605,5 @@ the ripple through it by hand before any of it was built.
      - Trim fingers of 1.5/4.5, shorter than the legs, keep VBP at 4510 um².
        L = 3.5 um did not give a fifth of a unit in the kit's narrow-width
        bins (doc/failures.rst).
-     - settle at the locked corners and crossed_settle: @@V5@@
+     - settle at the locked corners and crossed_settle: 1.58 us at ss_cold on the locked corners, 1.73 us (fs, 1.62 V, 125 C, res high) at
+       the crossings

@@ -199,7 +199,7 @@ def plot_trim(spec, run, pyplot):
     figure, axis = pyplot.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
         readings = trim_readings(spec / "trim" / corner / "trim.csv")
-        figures = read_figures(spec / "trim" / corner / "run.log")
+        figures = read_figures(spec / "trim" / corner / "command.log")
         if "code" not in figures:
             raise MeasureError(f"the trim run at {corner} printed no code")
         code = int(figures["code"])

@@ -39,43 +39,53 @@ The trim DAC sits on VBP beside the legs. IARR takes a base leg of 13 unit finge
 
 ## Results
 
-The extracted column comes from the sign-off run of 2026-12-20 (`make record`, tables in runs/2026-12-20-signoff.md), with bias_core and bias_mirror simulated from their extracted layouts. The schematic column comes from the run of the same day with every block as its schematic (`make record-schematic`, runs/2026-12-20-schematic.md). Both integrate with Gear's method. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res and cap low) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. The extraction renumbers the devices, so its mismatch draws fall on other devices than the schematic's, and the two columns are different sets of 30 samples.
+These figures come from the sign-off run 2026-12-20-trim (`make record RECORD=2026-12-20-trim`, tables in runs/2026-12-20-trim-signoff.md), with bias_core and bias_mirror simulated from their extracted layouts and the other blocks from their schematics, and with Gear's method. The saturation rows are on the schematic alone (signoff/schematic.toml). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res and cap low) and ff_hot (1.98 V, 125 C, res and cap low), and every locked row is judged at trim code 32. Mismatch rows use 30 fixed-seed samples at tt. The records of the circuit before the trim are runs/2026-12-20-signoff.md and runs/2026-12-20-schematic.md.
 
-| Row | Limit | Extracted, worst | Schematic, worst | Status |
-|---|---|---|---|---|
-| enable settling to 1% | at most 2 us | 1.78 us (ss_hot) | 1.84 us (ss_hot) | met |
-| enable settling, stretch | at most 0.5 us | 1.78 us (ss_hot) | 1.84 us (ss_hot) | missed (stretch, gates nothing) |
-| start-up error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0010% (ss_cold, 1 us) | 0.0012% (ss_cold, 1 us) | met |
-| PA current against 50 times the replica current | within +-10% | +8.57% (ss_cold) | +8.57% (ss_cold) | met |
-| output mismatch sigma/mean, OUT0 to OUT7 | at most 1.5% | 1.10% (OUT2) | 0.96% (OUT6) | met |
-| compliance from 0.35 V to 1.5 V | at most 2% | 0.19% (ss_cold) | 0.19% (ss_cold) | met |
-| power-down supply current, bias_macro with TEST_EN low | at most 200 nA | 11.1 nA (ff_hot) | 11.4 nA (ff_hot) | met |
-| supply current, outputs and PA excluded | at most 150 uA | 102.8 uA (tt) | 102.8 uA (tt) | met |
-| each output at typical | 9.5 to 10.5 uA | 10.04 uA | 10.05 uA | met |
-| each output over corners | 4 to 25 uA | 6.82 to 15.95 uA | 6.82 to 15.95 uA | met |
-| PA current at typical | 0.9 to 1.1 mA | 1.024 mA | 1.024 mA | met |
-| PA current over corners | 0.4 to 2.5 mA | 0.74 to 1.69 mA | 0.74 to 1.69 mA | met |
-| replica loop phase margin | at least 45 deg | 51.6 deg (ss_hot) | 51.5 deg (ss_hot) | met |
-| model against transistors, static output and PA current | at most 3% | 0.14% (ss_cold) | 0.14% (ss_cold) | met |
-| sequencer bench and reset test, RTL and routed netlist | 0 failures, 0 unknowns | 0, 0 | | met |
-| sequencer slack at slow and fast corners, 5% derate | at least 0 ns | 0.172 ns (fast, hold) | | met |
-| sequencer routing and DRC violations | 0 | 0 | | met |
-| replica current sigma/mean (project row) | at most 3% | 2.53% | 1.88% | met |
-| output peak within 2 us of enable (project row) | at most 1.5 times final | 1.39 (ss_cold) | 1.10 (ss_cold) | met |
-| PA peak within 2 us of enable (project row) | at most 1.5 times final | 1.45 (ss_cold) | 1.12 (ss_cold) | met |
-| model against transistors, burst charge of OUT0 and the PA (project row) | at most 5% | 0.88% (tt) | 0.79% (ss_cold) | met |
-| PA ratio with its drain supply 100 mV below or 20 mV above VDD (project row) | within 10% | 9.72% (ss_cold) | 9.72% (ss_cold) | met |
-| test mode, each branch at the pad against normal mode (project row) | at most 1% | 0.015% (ss_cold) | 0.015% (ss_cold) | met |
-| test mode, current left on the selected output's pin (project row) | at most 1% | 0.0002% (ss_hot) | 0.0002% (ss_hot) | met |
-| sequencer selects after a 1 ms ramp and a 100 ns TEST_EN pulse (project row) | 0 wrong | 0 | 0 | met |
-| excursion of any bias_core net past the rails (project row) | at most 100 mV | 78.6 mV (ss_cold, RUN) | 87.4 mV (ss_cold) | met |
-| saturation margin of core and legs (project row, schematic only) | at least 100 mV | | 133.5 mV (ss_hot) | met |
-| saturation margin of array cascodes (project row, schematic only) | at least 100 mV | | 223.4 mV (ff_hot) | met |
-| saturation margin of amplifier output branch (project row, schematic only) | at least 100 mV | | 130.2 mV (ss_hot) | met |
+| Row | Limit | Worst, extracted | Status |
+|---|---|---|---|
+| enable settling to 1% | at most 2 us | 1.58 us (ss_cold) | met |
+| enable settling, stretch | at most 0.5 us | 1.58 us (ss_cold) | missed (stretch, gates nothing) |
+| start-up error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0011% (ss_cold, 1 us) | met |
+| PA current against 50 times the replica current | within +-10% | +2.30% (ff_hot) | met |
+| output mismatch sigma/mean, OUT0 to OUT7 | at most 1.5% | 0.89% (OUT3) | met |
+| compliance from 0.35 V to 1.5 V | at most 2% | 0.18% (ss_cold) | met |
+| power-down supply current, bias_macro with TEST_EN low, code 32 | at most 200 nA | 13.9 nA (ff_hot) | met |
+| supply current, outputs and PA excluded | at most 150 uA | 110.0 uA (tt) | met |
+| each output at typical | 9.5 to 10.5 uA | 10.02 uA | met |
+| each output over corners | 4 to 25 uA | 7.24 to 15.14 uA | met |
+| PA current at typical | 0.9 to 1.1 mA | 1.021 mA | met |
+| PA current over corners | 0.4 to 2.5 mA | 0.737 to 1.548 mA | met |
+| replica loop phase margin | at least 45 deg | 53.9 deg (ss_hot) | met |
+| model against transistors, static output and PA current | at most 3% | 0.14% (ss_cold) | met |
+| sequencer bench and reset test, RTL and routed netlist | 0 failures, 0 unknowns | 0, 0 | met |
+| sequencer slack at slow and fast corners, 5% derate | at least 0 ns | 0.172 ns (fast, hold) | met |
+| sequencer routing and DRC violations | 0 | 0 | met |
+| replica current sigma/mean (project row) | at most 3% | 1.81% | met |
+| output peak within 2 us of enable (project row) | at most 1.5 times final | 1.31 (ss_cold) | met |
+| PA peak within 2 us of enable (project row) | at most 1.5 times final | 1.21 (ss_cold) | met |
+| model against transistors, burst charge of OUT0 and the PA (project row) | at most 5% | 1.35% (ss_cold) | met |
+| PA ratio with its drain supply 100 mV below or 50 mV above VDD (project row) | within 10% | 4.42% (ss_cold) | met |
+| test mode, each branch at the pad against normal mode (project row) | at most 1% | 0.014% (ss_cold) | met |
+| test mode, current left on the selected output's pin (project row) | at most 1% | 0.0003% (ss_hot) | met |
+| sequencer selects after a 1 ms ramp and a 100 ns TEST_EN pulse (project row) | 0 wrong | 0 | met |
+| excursion of any bias_core net past the rails (project row) | at most 100 mV | 90.5 mV (ss_cold) | met |
+| output ripple, 100 mV pp on VDD at 1 and 20 MHz (project row) | at most 2% pp | 8.46% (ss_cold, 20 MHz) | missed, in signoff/pending |
+| trimmed OUT0 against 10 uA, 1.8 V and 27 C, corners (project row) | at most 1% | 0.34% (ss_cold) | met |
+| trimmed OUT0 against 10 uA, 30 samples (project row) | at most 1% | 0.50% | met |
+| smallest trim step, corners and samples (project rows) | above 0 | 0.82% (ss_cold), 0.69% (sample) | met |
+| largest trim step, corners and samples (project rows) | at most 1.6% | 1.24% (ff_hot), 1.23% (sample) | met |
+| enable settling at the trimmed code, corner's own condition (project row) | at most 2 us | 1.57 us (ss_cold) | met |
+| PA ratio at the trimmed code (project row) | within 10% | +2.05% (ss_cold) | met |
+| compliance at the trimmed code (project row) | at most 2% | 0.17% (ss_cold) | met |
+| saturation margin of core and legs (project row, schematic) | at least 100 mV | 133.5 mV (ss_hot) | met |
+| saturation margin of array cascodes (project row, schematic) | at least 100 mV | 231.2 mV (ff_hot) | met |
+| saturation margin of amplifier output branch (project row, schematic) | at least 100 mV | 130.3 mV (ss_hot) | met |
 
-The enable settling is 0.91 us at tt, 1.45 us at ff_hot and 1.61 us at ss_cold on the extraction. At ss_hot the fast start lets go with VBP a few tens of mV above its working level, and the core's own loop takes the rest. Outside the locked corners, cold at 1.98 V, the enable peaks exceed 1.5 times final (doc/design_review.rst, crossed corners), and that case stands in signoff/pending.
+The enable settling is 1.05 us at tt, 1.30 us at ff_hot, 1.34 us at ss_hot and 1.58 us at ss_cold on the extraction. At the three worst crossings of the operating range, held by signoff/crossed.toml, the same run gives settling of at most 1.73 us (fs, 1.62 V, 125 C, res high), output peaks of at most 1.44 times final (ss, 1.98 V, -40 C, res high), PA peaks of at most 1.33 (ss, 1.62 V, -40 C, res low), excursions of at most 89.8 mV and a PA ratio of +1.63 to +2.22% (design review U1 to U3).
 
-Over the same 30 samples on the extraction the PA current averages 1.008 mA with a sigma of 0.118 mA, and the ratio error Ipa/(50 Irep) - 1 has a sigma of 10.9% (doc/plots.py prints both from the run's samples). The replica's own threshold mismatch causes this, because its gate area is fixed at a fiftieth of the PA's.
+With 100 mV pp on VDD and the PA supply the outputs ripple 2.74% pp at 1 MHz and 5.18% at 20 MHz at tt, and 4.41% and 8.46% at ss_cold. The test multiplexer's select logic and wells now sit behind a filter, and what is left enters through the core. The three attempts to go further and the reason the row is out of reach within the 2 us enable are in runs/attempts/supply_ripple_outputs.md. GATE ripples 11.7 mV pp at 20 MHz at tt, which the stage that draws the amplifier takes up.
+
+Over the same 30 samples on the extraction the PA current averages 1.031 mA with a sigma of 0.129 mA, and the ratio error Ipa/(50 Irep) - 1 has a sigma of 13.1% (doc/plots.py prints both from the run's samples). The replica's own threshold mismatch causes this, because its gate area is fixed at a fiftieth of the PA's, and the PA's hundred fingers now draw their own mismatch too.
 
 Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -132,7 +142,7 @@ The design review of the plan and what covers each finding is in doc/design_revi
 
 ## Model
 
-model/bias_gen.va is a behavioural model of the macro in Verilog-A, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi`. It carries records too long for the transistors, such as the long record below. Its pins are those of bias_top without the test multiplexer's.
+model/bias_gen.va is a behavioural model of the macro in Verilog-A, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi`. It carries records too long for the transistors, such as the long record below. Its pins are those of bias_top without the test multiplexer's and the trim pins, and its parameters are fitted at code 32.
 
 | Pin | Function |
 |---|---|
@@ -160,29 +170,29 @@ The enable timing is fitted on charge. Over the first 2 us after EN rises, each 
 
 The model and the whole circuit (every block on transistors, the selects held low, the standard loads and the PA) then run through the same enable pattern: 19 us enabled, where the static currents are averaged over the last microsecond, then a 2 us burst and a 5 us burst, each after 10 us of power-down. A burst's charge runs from its rising edge to 0.2 us after its falling edge. iout_err_pct is the worst static difference over the eight outputs and the PA current, and burst_err_pct is the worst charge difference over OUT0 and the PA in both bursts, each relative to the transistors.
 
-These figures come from the model bench of the sign-off run of 2026-12-20 (runs/2026-12-20-signoff.md), with the extracted core and array.
+These figures come from the model bench of the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md), with the extracted core and array at trim code 32.
 
 | Corner | t_dead | tau_on | tau_off | I_k | lambda | vg | rg | iout_err_pct | burst_err_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.300 us | 0.072 us | 2.78 ns | 10.04 uA | 0.18 %/V | 0.688 V | 11.0 kOhm | 0.015% | 0.88% |
-| ss_cold | 0.252 us | 0.106 us | 3.23 ns | 6.82 uA | 0.27 %/V | 0.747 V | 14.7 kOhm | 0.14% | 0.82% |
-| ss_hot | 0.716 us | 0.067 us | 2.77 ns | 15.90 uA | 0.38 %/V | 0.710 V | 9.4 kOhm | 0.10% | 0.24% |
-| ff_hot | 0.359 us | 0.067 us | 2.25 ns | 15.93 uA | 0.36 %/V | 0.635 V | 8.8 kOhm | 0.09% | 0.17% |
+| tt | 0.273 us | 0.140 us | 2.82 ns | 10.02 uA | 0.18 %/V | 0.688 V | 11.1 kOhm | 0.016% | 0.73% |
+| ss_cold | 0.294 us | 0.165 us | 3.19 ns | 7.24 uA | 0.25 %/V | 0.754 V | 14.1 kOhm | 0.14% | 1.35% |
+| ss_hot | 0.646 us | 0.136 us | 3.02 ns | 14.88 uA | 0.31 %/V | 0.708 V | 9.8 kOhm | 0.075% | 1.27% |
+| ff_hot | 0.278 us | 0.139 us | 2.38 ns | 15.13 uA | 0.31 %/V | 0.627 V | 9.2 kOhm | 0.074% | 0.10% |
 
 | Corner | OUT0, 2 us burst, transistors / model | OUT0, 5 us burst | PA, 2 us burst | PA, 5 us burst |
 |---|---|---|---|---|
-| tt | 16.47 / 16.36 pC | 46.60 / 46.49 pC | 1.522 / 1.508 nC | 4.594 / 4.581 nC |
-| ss_cold | 11.30 / 11.20 pC | 31.76 / 31.66 pC | 1.032 / 1.026 nC | 3.257 / 3.247 nC |
-| ss_hot | 19.36 / 19.34 pC | 67.08 / 67.03 pC | 1.851 / 1.846 nC | 6.928 / 6.925 nC |
-| ff_hot | 25.06 / 25.06 pC | 72.89 / 72.86 pC | 2.275 / 2.279 nC | 6.976 / 6.982 nC |
+| tt | 15.99 / 15.89 pC | 46.03 / 45.95 pC | 1.324 / 1.315 nC | 4.387 / 4.379 nC |
+| ss_cold | 11.25 / 11.17 pC | 32.97 / 32.88 pC | 0.856 / 0.844 nC | 3.067 / 3.052 nC |
+| ss_hot | 18.16 / 18.13 pC | 62.84 / 62.78 pC | 1.487 / 1.468 nC | 6.049 / 6.030 nC |
+| ff_hot | 23.93 / 23.94 pC | 69.33 / 69.33 pC | 2.081 / 2.079 nC | 6.724 / 6.724 nC |
 
-One corner of the bench takes about 30 s of one core: 8 s for the block run, 15 to 18 s for the whole circuit and about 1 s for the model.
+One corner of the bench took about 30 s of one core on the circuit before the trim; with the trimmed, extracted core it takes several minutes when the whole sign-off shares the machine.
 
-The model clears its count of enabled time within a few nanoseconds of power-down, so it starts every burst as after a long power-down. The transistors keep some of their state through a short gap. In the enable bench, after the 0.2 us gap, the outputs lack 0.025 to 0.13 us less charge than after 10 us of power-down, and the PA 0.03 to 0.15 us less (least at ff_hot, most at ss_hot). A burst that follows a gap of a fraction of a microsecond therefore carries up to about 0.15 us times its static current more on transistors than on the model.
+The model clears its count of enabled time within a few nanoseconds of power-down, so it starts every burst as after a long power-down. The transistors keep some of their state through a short gap. On the circuit before the trim (sign-off run of 2026-12-20), in the enable bench, after the 0.2 us gap, the outputs lack 0.025 to 0.13 us less charge than after 10 us of power-down, and the PA 0.03 to 0.15 us less (least at ff_hot, most at ss_hot). A burst that follows a gap of a fraction of a microsecond therefore carries up to about 0.15 us times its static current more on transistors than on the model.
 
 ### Long record
 
-`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md) covers 35.7 ms and ran in 17 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
+`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md), made on the circuit before the trim, covers 35.7 ms and ran in 17 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
 
 ## Layout
 
@@ -199,11 +209,11 @@ In bias_mirror, the two diode units sit at the centre of one row of equal units 
 
 The block bench benches/core_block.sp enables bias_core after 3 us of power-down, feeds IARR and ICAS into bias_mirror with the standard output loads and loads IAMP with a diode-connected nfet. It prints IARR averaged over the last microsecond of 20 us as iarr_ua.
 
-The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run @@RUN@@ (runs/@@RUN@@-signoff.md).
+The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| IARR, extracted core into the mirror | 8 to 50 uA | 20.08 uA | 13.64 uA | 31.89 uA |
+| IARR, extracted core into the mirror | 8 to 50 uA | 20.03 uA | 14.47 uA | 30.27 uA |
 | worst output against half of IARR, extracted mirror | at most 0.08% | 0.026% | 0.021% | 0.038% |
 
 ![bias_core layout](doc/bias_core.png)

@@ -2,7 +2,7 @@
 
 The bias generator is a hard macro on SKY130 for a sub-6 GHz transmitter at 1.8 V that bursts on and off between packets. It gives eight 10 uA sink outputs for DAC cells and dividers, and a class-AB gate line that sets the PA driver's quiescent current to 50 times that of a 1:50 replica. A constant-gm reference sets every current, so each output and the PA current follow the process in the same way, and a 6-bit trim code set at production test takes out the process and resistor spread. EN powers the whole macro down between bursts, and a test mode copies any one branch to a tester pad under a small sequencer.
 
-Every figure below names its source and its run. Extracted means that the reference core (bias_core) and the mirror array (bias_mirror) were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. Schematic means that every block was simulated from its schematic. Model means the Verilog-A model model/bias_gen.va. The sign-off run of 2026-12-20 is kept in runs/2026-12-20-signoff.md and the schematic run of the same day in runs/2026-12-20-schematic.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, low) and ff_hot (1.98 V, 125 C, low).
+Every figure below names its source and its run. Extracted means that the reference core (bias_core) and the mirror array (bias_mirror) were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. Schematic means that every block was simulated from its schematic. Model means the Verilog-A model model/bias_gen.va. The sign-off run 2026-12-20-trim is kept in runs/2026-12-20-trim-signoff.md; every figure below comes from it unless a row names another source. Every figure is at trim code 32 unless it says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, low) and ff_hot (1.98 V, 125 C, low).
 
 ## Pins
 
@@ -21,7 +21,7 @@ The subcircuit is `bias_macro VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TES
 
 The pins have these rules:
 
-- The PA's drain supply must be the macro's VDD, within @@WINDOW@@ of it (see PA bias).
+- The PA's drain supply must be the macro's VDD, from 100 mV below to 50 mV above it (see PA bias).
 - Hold TRIM5 to TRIM0 static, tied to VDD or VSS or driven from a register on VDD. Their buffers draw only leakage at any code, and the code takes effect within 0.1 us of a change.
 - TEST_EN must stay low until VDD has reached 1.62 V. A low pulse on TEST_EN of at least 100 ns resets the sequencer to NONE. After TEST_EN rises, wait at least 5 us before the first strobe, because the reset is released about 0.1 us after TEST_EN and the test path must settle.
 - STROBE must stay high for at least 100 ns. Every select is low while STROBE is high, and the next one rises on the falling edge, so no two branches meet on PAD.
@@ -29,45 +29,74 @@ The pins have these rules:
 
 ## Normal operation
 
-With EN high each output sinks its current into a pin held between 0.35 V and 1.5 V, and GATE holds the PA at 50 times the replica's current. The outputs are 10.04 uA at tt and range from 6.82 uA (ss_cold) to 15.95 uA (ff_hot), because the constant-gm law sets them by the resistor and the mobility. The PA current is 1.024 mA at tt and ranges from 0.741 mA to 1.693 mA.
+With EN high each output sinks its current into a pin held between 0.35 V and 1.5 V, and GATE holds the PA at 50 times the replica's current. At code 32 the outputs are 10.02 uA at tt and range from 7.24 uA (ss_cold) to 15.14 uA (ff_hot), because the constant-gm law sets them by the resistor and the mobility. The PA current is 1.021 mA at tt and ranges from 0.737 mA to 1.548 mA. The trim (below) takes out the process and resistor part of this spread.
 
-When EN rises, every output and the PA current are within 1% of their final values after at most 1.78 us. The currents start after a dead time while the reference core starts, then rise. The burst charge of an output is its static current times the burst length, less the static current times about 0.36 to 0.79 us (the block deficit of the model bench, below). When EN falls every current stops within a few ns, and GATE is pulled to VSS.
+When EN rises, every output and the PA current are within 1% of their final values after at most 1.58 us. The currents start after a dead time while the reference core starts, then rise. The burst charge of an output is its static current times the burst length, less the static current times about 0.42 to 0.79 us (the block deficit of the model bench, below). When EN falls every current stops within a few ns, and GATE is pulled to VSS.
 
 | Corner | Settling to 1% | Output peak / final | PA peak / final | GATE peak |
 |---|---|---|---|---|
-| tt | 0.91 us | 1.07 | 1.04 | 0.690 V |
-| ss_cold | 1.61 us | 1.39 | 1.45 | 0.766 V |
-| ss_hot | 1.78 us | 1.00 | 1.00 | 0.710 V |
-| ff_hot | 1.45 us | 1.00 | 1.00 | 0.635 V |
+| tt | 1.05 us | 1.12 | 1.03 | 0.690 V |
+| ss_cold | 1.58 us | 1.31 | 1.21 | 0.764 V |
+| ss_hot | 1.34 us | 1.00 | 1.00 | 0.708 V |
+| ff_hot | 1.30 us | 1.00 | 1.00 | 0.627 V |
 
-These come from the enable bench of the sign-off run (extracted), which enables after 10 us of power-down and again after a 0.2 us gap. A peak is the highest value within 2 us of either rising edge over the final value. At ss_cold the outputs and the PA overshoot when EN rises, by up to 39% and 45%, and settle within 1.61 us. A user of the PA bias must allow for 1.45 times the PA's quiescent current for a few hundred ns after enable at the cold slow corner.
+These come from the enable bench of the sign-off run 2026-12-20-trim (extracted, code 32), which enables after 10 us of power-down and again after a 0.2 us gap. A peak is the highest value within 2 us of either rising edge over the final value. When cold the outputs and the PA overshoot as EN rises, by up to 31% and 21% at ss_cold, and settle within 1.58 us. Over the whole supply and temperature range the worst overshoot is 1.44 times final on the outputs (ss, 1.98 V, -40 C, res high) and 1.33 on the PA (ss, 1.62 V, -40 C, res low), and the slowest settling 1.73 us (fs, 1.62 V, 125 C, res high), by the crossed configuration of the same run (see Range). A user of the PA bias must allow for 1.33 times the PA's quiescent current for a few hundred ns after enable when cold.
 
 ![Enable settling of OUT0 and of the PA at each corner](enable.png)
 
-The output current stays within 0.19% of its 0.9 V value from 0.35 V to 1.5 V at ss_cold (extracted, compliance bench; the grey band is the 2% limit).
+The output current stays within 0.18% of its 0.9 V value from 0.35 V to 1.5 V at ss_cold (extracted, compliance bench of the sign-off run 2026-12-20-trim; the grey band is the 2% limit).
 
 ![Compliance at ss_cold](compliance.png)
 
 ## Power-down
 
-With EN low, every VDD-to-VSS path of the analog blocks is open and every gate is clamped. With TEST_EN low too, the sequencer sits behind a high-threshold header that is off. The macro then draws 11.1 nA at ff_hot (extracted, powerdown bench on bias_macro, after 20 us of power-down).
+With EN low, every VDD-to-VSS path of the analog blocks is open and every gate is clamped. With TEST_EN low too, the sequencer sits behind a high-threshold header that is off. The macro then draws 13.9 nA at ff_hot (extracted, powerdown bench of the sign-off run 2026-12-20-trim, after 20 us of power-down). The bench runs at code 32, which leaks most: over the eight settings of TRIM5 to TRIM3 at ff_hot the current ran from 14.25 to 14.54 nA on the schematic, highest at code 32, and TRIM2 to TRIM0 moved it by less than 1 pA (scratch `signoff sim` runs of the powerdown bench with `--at code=N` during design, not kept in runs/).
+
+## Range
+
+The four corners above are those of the sign-off. Over the whole range (1.62 to 1.98 V, -40 to 125 C, every process corner) the enable, overstress and dc benches were run at fourteen crossings of it, and the three worst are kept in signoff/crossed.toml. At those three the sign-off run 2026-12-20-trim gives:
+
+| Crossing | Settling to 1% | Output peak / final | PA peak / final | Excursion past the rails | PA ratio |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C, res and cap high | 1.33 us | 1.44 | 1.19 | 85.7 mV | +1.63% |
+| ss, 1.62 V, -40 C, res and cap low | 1.60 us | 1.26 | 1.33 | 89.8 mV | +1.76% |
+| fs, 1.62 V, 125 C, res and cap high | 1.73 us | 1.00 | 1.00 | 56.9 mV | +2.22% |
+
+doc/design_review.rst lists all fourteen crossings.
+
+## Trim
+
+TRIM5 to TRIM0 scale the master current, and with it every output, the replica's reference and so the PA current. Code 32 gives the untrimmed current, code 0 about 0.68 and code 63 about 1.31 of it, and one code is 1.0% of it at tt. Bits 0 to 2 are binary and bits 3 to 5 switch seven equal segments, so every step is positive. The code is static: set it once at production test at 1.8 V and 27 C. It then holds at every supply and temperature, so it takes out the process and resistor spread and the mismatch, not the constant-gm current's drift with temperature.
+
+![OUT0 against the trim code at each process and resistor corner](trim.png)
+
+| Corner, at 1.8 V and 27 C | OUT0 at code 32 | Code found | OUT0 at that code | Gain at code 0 and 63 | OUT0 at the corner's own condition |
+|---|---|---|---|---|---|
+| tt | 10.018 uA | 32 | 10.018 uA | 0.682, 1.308 | 10.019 uA (1.8 V, 27 C) |
+| ss, res and cap high (ss_cold) | 8.375 uA | 51 | 9.966 uA | 0.680, 1.310 | 8.756 uA (1.62 V, -40 C) |
+| ss, res and cap low (ss_hot) | 12.503 uA | 11 | 10.020 uA | 0.697, 1.293 | 12.172 uA (1.62 V, 125 C) |
+| ff, res and cap low (ff_hot) | 12.584 uA | 11 | 9.996 uA | 0.687, 1.304 | 12.284 uA (1.98 V, 125 C) |
+
+These come from the trim bench of the sign-off run 2026-12-20-trim (extracted). Every one of the 63 steps lies between 0.69% and 1.25% of OUT0 at the code found, over these corners and 30 mismatch samples at tt,, and a code change settles within 0.1 us. Over those samples the search found codes 30 to 34, with OUT0 within 0.50% of 10 uA. The last column shows the constant-gm law's drift: a part trimmed to 10 uA at 27 C carries about 12% less at -40 C and 1.62 V, and 21 to 23% more at 125 C, so size your loads for the trimmed current over temperature, not for 10 uA alone.
 
 ## PA bias
 
 The amplifier holds the replica's drain a few tens of mV below VDD and sets GATE so that the replica carries 20 uA. GATE reaches the PA through 5 kOhm, and the PA carries 50 times the replica's current when its drain sits at the replica's drain voltage.
 
-The replica's drain follows the macro's VDD, so the PA's drain supply must be the macro's VDD. A difference moves the ratio by 0.039 to 0.057% per mV. The PA current against 50 times the replica current, by the drain bench of the sign-off run (extracted):
+The replica is two fingers of 2 um by 0.15 um, each drawn as its own device between dummy fingers. Draw your PA from the same finger, 100 fingers of 2 um by 0.15 um with a dummy finger at each end, in the same orientation. The kit's corner models shift a device by the width of each drawn device, not by its total width, so a PA drawn with other fingers would carry a different ratio at the skewed corners (one 200 um device reads +12% at fs, 1.8 V, 27 C against the replica).
+
+The replica's drain follows the macro's VDD, so the PA's drain supply must be the macro's VDD. A difference moves the ratio by 0.040 to 0.054% per mV. The PA current against 50 times the replica current, by the drain bench of the sign-off run 2026-12-20-trim (extracted):
 
 | Corner | PA supply 100 mV below VDD | 50 mV below | at VDD | 20 mV above | 50 mV above | Slope |
 |---|---|---|---|---|---|---|
-| tt | -2.77% | -0.44% | +1.89% | +2.82% | +4.23% | 0.047%/mV |
-| ss_cold | +2.83% | +5.70% | +8.57% | +9.72% | +11.44% | 0.057%/mV |
-| ss_hot | +2.25% | +4.32% | +6.38% | +7.21% | +8.44% | 0.041%/mV |
-| ff_hot | -5.62% | -3.65% | -1.68% | -0.89% | +0.29% | 0.039%/mV |
+| tt | -2.78% | -0.45% | +1.88% | +2.81% | +4.22% | 0.047%/mV |
+| ss_cold | -3.66% | -0.97% | +1.72% | +2.80% | +4.42% | 0.054%/mV |
+| ss_hot | -1.93% | +0.08% | +2.09% | +2.90% | +4.10% | 0.040%/mV |
+| ff_hot | -1.80% | +0.25% | +2.30% | +3.12% | +4.35% | 0.041%/mV |
 
-At ss_cold the ratio is +8.57% with no difference at all, so the PA's supply may rise at most 20 mV above VDD before the ±10% limit is passed. It may fall 100 mV below VDD at every corner. This window is held at every corner by a row of the sign-off (pa_drain_window, worst 9.72% at ss_cold).
+With the PA drawn as above the ratio is +1.7 to +2.3% with no difference, so the PA's supply may lie from 100 mV below to 50 mV above VDD at every corner. A row of the sign-off holds this window (pa_drain_window, worst 4.42% at ss_cold, 50 mV above VDD).
 
-The replica is a fiftieth of the PA, so its own threshold mismatch sets the spread of the ratio from die to die. Over the 30 mismatch samples of the sign-off run at tt (extracted, dc bench), the PA current has a mean of 1.008 mA and a sigma of 0.118 mA, and the ratio error Ipa / (50 Irep) - 1 has a mean of +0.31% and a sigma of 10.9%, from -31.3% to +19.4%. The ±10% row of the specification holds the systematic ratio at each corner and not this spread. If your PA needs a tighter quiescent current, trim it at test.
+The replica is a fiftieth of the PA, so its own threshold mismatch sets the spread of the ratio from die to die. Over the 30 mismatch samples of the sign-off run at tt (extracted, dc bench, every PA finger with its own mismatch), the PA current has a mean of 1.031 mA and a sigma of 0.129 mA, and the ratio error Ipa / (50 Irep) - 1 has a mean of +2.86% and a sigma of 13.1%, from -22.8% to +35.9%. The ±10% row of the specification holds the systematic ratio at each corner and not this spread. If your PA needs a tighter quiescent current, trim it at test.
 
 ![Output mismatch and PA ratio over 30 samples](mismatch.png)
 
@@ -77,59 +106,70 @@ Each row gives the worst value over the four corners and where it occurs. Mismat
 
 | Parameter | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Enable to every output and the PA within 1% | at most 2 us | 1.78 us | ss_hot | extracted | sign-off 2026-12-20 |
-| Enable settling, stretch goal | at most 0.5 us | 1.78 us (missed) | ss_hot | extracted | sign-off 2026-12-20 |
-| Output error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0010% | ss_cold, 1 us | extracted | sign-off 2026-12-20 |
-| PA current against 50 times the replica | within ±10% | +8.57% | ss_cold | extracted | sign-off 2026-12-20 |
-| Output mismatch sigma over mean, OUT0 to OUT7 | at most 1.5% | 1.10% (OUT2) | tt | extracted | sign-off 2026-12-20 |
-| Each output from 0.35 to 1.5 V against its 0.9 V value | at most 2% | 0.19% | ss_cold | extracted | sign-off 2026-12-20 |
-| Power-down supply current, TEST_EN low | at most 200 nA | 11.1 nA | ff_hot | extracted | sign-off 2026-12-20 |
-| Supply current, outputs and PA excluded | at most 150 uA | 102.8 uA | tt | extracted | sign-off 2026-12-20 |
-| Each output at typical | 9.5 to 10.5 uA | 10.04 uA | tt | extracted | sign-off 2026-12-20 |
-| Each output over corners | 4 to 25 uA | 6.82 to 15.95 uA | ss_cold, ff_hot | extracted | sign-off 2026-12-20 |
-| PA current at typical | 0.9 to 1.1 mA | 1.024 mA | tt | extracted | sign-off 2026-12-20 |
-| PA current over corners | 0.4 to 2.5 mA | 0.741 to 1.693 mA | ss_cold, ss_hot | extracted | sign-off 2026-12-20 |
-| Replica loop phase margin | at least 45 deg | 51.6 deg | ss_hot | extracted | sign-off 2026-12-20 |
-| Model against transistors, static output and PA current | at most 3% | 0.14% | ss_cold | model and extracted | sign-off 2026-12-20 |
-| Model against transistors, burst charge of OUT0 and the PA | at most 5% | 0.88% | tt | model and extracted | sign-off 2026-12-20 |
-| Replica current sigma over mean | at most 3% | 2.53% | tt | extracted | sign-off 2026-12-20 |
-| Output peak within 2 us of enable, over final | at most 1.5 | 1.39 | ss_cold | extracted | sign-off 2026-12-20 |
-| PA peak within 2 us of enable, over final | at most 1.5 | 1.45 | ss_cold | extracted | sign-off 2026-12-20 |
-| Excursion of a bias_core net beyond the rails | at most 100 mV | 78.6 mV | ss_cold | extracted | sign-off 2026-12-20 |
-| PA ratio with its supply 100 mV below or 20 mV above VDD | within ±10% | 9.72% | ss_cold | extracted | sign-off 2026-12-20 |
-| Test-mode reading against normal mode, each branch | at most 1% | 0.015% | ss_cold | extracted | sign-off 2026-12-20 |
-| Current left on a selected output's pin | at most 1% | 0.0002% | ss_hot | extracted | sign-off 2026-12-20 |
-| Sequencer selects after a 1 ms ramp and a 100 ns TEST_EN pulse | 0 wrong | 0 | every corner | schematic (bias_ctrl and the routed cells) | sign-off 2026-12-20 |
-| Saturation margin of the core and its legs | at least 100 mV | 133.5 mV | ss_hot | schematic | sign-off 2026-12-20 |
-| Saturation margin of the array cascodes | at least 100 mV | 223.4 mV | ff_hot | schematic | sign-off 2026-12-20 |
-| Saturation margin of the amplifier's output branch | at least 100 mV | 130.2 mV | ss_hot | schematic | sign-off 2026-12-20 |
-| Sequencer bench and reset test, failed checks and unknown outputs | 0 and 0 | 0 and 0 | RTL and routed netlist | logic | sign-off 2026-12-20 |
-| Sequencer slack at slow and fast corners with 5% derate | at least 0 ns | 0.172 ns | fast, hold | routed | sign-off 2026-12-20 |
-| Sequencer routing and DRC violations | 0 | 0 | | routed | sign-off 2026-12-20 |
+| Enable to every output and the PA within 1% | at most 2 us | 1.58 us | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Enable settling, stretch goal | at most 0.5 us | 1.58 us (missed) | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Output error after a supply ramp of 1 us to 1 ms | at most 1% | 0.0011% | ss_cold, 1 us | extracted | sign-off 2026-12-20-trim |
+| PA current against 50 times the replica | within ±10% | +2.30% | ff_hot | extracted | sign-off 2026-12-20-trim |
+| Output mismatch sigma over mean, OUT0 to OUT7 | at most 1.5% | 0.89% (OUT3) | tt | extracted | sign-off 2026-12-20-trim |
+| Each output from 0.35 to 1.5 V against its 0.9 V value | at most 2% | 0.18% | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Power-down supply current, TEST_EN low | at most 200 nA | 13.9 nA | ff_hot | extracted | sign-off 2026-12-20-trim |
+| Supply current, outputs and PA excluded | at most 150 uA | 110.0 uA | tt | extracted | sign-off 2026-12-20-trim |
+| Each output at typical | 9.5 to 10.5 uA | 10.02 uA | tt | extracted | sign-off 2026-12-20-trim |
+| Each output over corners | 4 to 25 uA | 7.24 to 15.14 uA | ss_cold, ff_hot | extracted | sign-off 2026-12-20-trim |
+| PA current at typical | 0.9 to 1.1 mA | 1.021 mA | tt | extracted | sign-off 2026-12-20-trim |
+| PA current over corners | 0.4 to 2.5 mA | 0.737 to 1.548 mA | ss_cold, ff_hot | extracted | sign-off 2026-12-20-trim |
+| Replica loop phase margin | at least 45 deg | 53.9 deg | ss_hot | extracted | sign-off 2026-12-20-trim |
+| Model against transistors, static output and PA current | at most 3% | 0.14% | ss_cold | model and extracted | sign-off 2026-12-20-trim |
+| Model against transistors, burst charge of OUT0 and the PA | at most 5% | 1.35% | ss_cold | model and extracted | sign-off 2026-12-20-trim |
+| Replica current sigma over mean | at most 3% | 1.81% | tt | extracted | sign-off 2026-12-20-trim |
+| Output peak within 2 us of enable, over final | at most 1.5 | 1.31 | ss_cold | extracted | sign-off 2026-12-20-trim |
+| PA peak within 2 us of enable, over final | at most 1.5 | 1.21 | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Excursion of a bias_core net beyond the rails | at most 100 mV | 90.5 mV | ss_cold | extracted | sign-off 2026-12-20-trim |
+| PA ratio with its supply 100 mV below or 50 mV above VDD | within ±10% | 4.42% | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Test-mode reading against normal mode, each branch | at most 1% | 0.014% | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Current left on a selected output's pin | at most 1% | 0.0003% | ss_hot | extracted | sign-off 2026-12-20-trim |
+| Sequencer selects after a 1 ms ramp and a 100 ns TEST_EN pulse | 0 wrong | 0 | every corner | schematic (bias_ctrl and the routed cells) | sign-off 2026-12-20-trim |
+| Output ripple, 100 mV pp on VDD at 1 and 20 MHz, pp over mean | at most 2% (not met) | 8.46% | ss_cold, 20 MHz | extracted | sign-off 2026-12-20-trim |
+| Trimmed OUT0 against 10 uA at 1.8 V and 27 C | at most 1% | 0.34% (corners), 0.50% (30 samples) | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Smallest and largest trim step, over OUT0 at the code found | above 0, at most 1.6% | 0.69% and 1.24% | samples, ff_hot | extracted | sign-off 2026-12-20-trim |
+| Enable settling at the trimmed code, corner's own condition | at most 2 us | 1.57 us | ss_cold | extracted | sign-off 2026-12-20-trim |
+| PA ratio at the trimmed code | within ±10% | +2.05% | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Compliance at the trimmed code | at most 2% | 0.17% | ss_cold | extracted | sign-off 2026-12-20-trim |
+| Saturation margin of the core and its legs | at least 100 mV | 133.5 mV | ss_hot | schematic | sign-off 2026-12-20-trim |
+| Saturation margin of the array cascodes | at least 100 mV | 231.2 mV | ff_hot | schematic | sign-off 2026-12-20-trim |
+| Saturation margin of the amplifier's output branch | at least 100 mV | 130.3 mV | ss_hot | schematic | sign-off 2026-12-20-trim |
+| Sequencer bench and reset test, failed checks and unknown outputs | 0 and 0 | 0 and 0 | RTL and routed netlist | logic | sign-off 2026-12-20-trim |
+| Sequencer slack at slow and fast corners with 5% derate | at least 0 ns | 0.172 ns | fast, hold | routed | sign-off 2026-12-20-trim |
+| Sequencer routing and DRC violations | 0 | 0 |  | routed | sign-off 2026-12-20-trim |
 
-Outside the four corners, cold at 1.98 V, the enable peaks exceed 1.5 times final: the outputs reach 1.84 at ss with resistors high and the PA 1.52 at ff with resistors low (extracted, scratch runs of the enable bench outside CI). This is still open.
+Over the whole supply and temperature range the worst figures are those of the three crossings under Range, all within the same limits.
 
 ## Production test
 
 Test at 1.8 V and 27 C with the standard loads: each OUT pin held at 0.9 V and GATE on the PA through 5 kOhm, or on a load of the same gate capacitance.
 
-1. With VDD up and TEST_EN low, raise EN and wait 10 us.
+1. With VDD up, TEST_EN low and TRIM5 to TRIM0 at code 32, raise EN and wait 10 us.
 2. Read each OUTk's current at its pin and GATE's voltage in normal mode.
 3. Raise TEST_EN and wait 5 us. Hold PAD at 0.9 V through the tester's source (the bench uses 1 kOhm).
-4. Strobe. OUT0 is now on PAD and its pin is open. Wait 1.5 us, then read the current into PAD.
-5. Strobe for each of OUT1 to OUT7 in turn and read each the same way.
-6. Before the next strobe, force PAD to the GATE voltage read in step 2. Strobe (GATE is now on PAD), then release PAD to zero current within 1 us of the strobe.
-7. Wait 8 us and read PAD's voltage. The next strobe returns to OUT0.
-8. Drop TEST_EN to end test mode.
+4. Strobe. OUT0 is now on PAD and its pin is open. Wait 1.5 us, then read the current into PAD at code 32.
+5. Search the code with OUT0 on PAD. From TRIM5 down to TRIM0, set the bit, wait 1 us and read PAD, and keep the bit while the current is at most 10 uA. This gives the largest code at or below 10 uA. Read the next code up as well and keep whichever of the two is nearer to 10 uA.
+6. Program that code into the trim storage that drives TRIM5 to TRIM0, and read PAD again. It must be within 1% of 10 uA.
+7. Read GATE's voltage in normal mode again through its pin, since it moves with the code.
+8. Strobe for each of OUT1 to OUT7 in turn and read each the same way as OUT0.
+9. Before the next strobe, force PAD to the GATE voltage read in step 7. Strobe (GATE is now on PAD), then release PAD to zero current within 1 us of the strobe.
+10. Wait 8 us and read PAD's voltage. The next strobe returns to OUT0.
+11. Drop TEST_EN to end test mode.
 
-The force in step 6 matters. If PAD still held 0.9 V when GATE is selected, the 20 pF would drag the gate line up, and the PA would carry several mA until the amplifier had drained the pad.
+The trim bench replays the search of step 5 on a sweep of every code (see Trim). The force in step 9 matters. If PAD still held 0.9 V when GATE is selected, the 20 pF would drag the gate line up, and the PA would carry several mA until the amplifier had drained the pad.
 
 | Branch | Read | Expected at tt | Test limits |
 |---|---|---|---|
-| OUT0 to OUT7 | current into PAD at 0.9 V | 10.04 uA | 9.5 to 10.5 uA |
-| GATE | PAD voltage at zero current | 0.688 V | 0.63 to 0.75 V |
+| OUT0 at code 32 | current into PAD at 0.9 V | 10.02 uA | none: the search takes any code from 0 to 63 |
+| OUT0 at the programmed code | current into PAD at 0.9 V | 10.0 uA | 9.9 to 10.1 uA |
+| OUT1 to OUT7 at the programmed code | current into PAD at 0.9 V | 10.0 uA | 9.5 to 10.5 uA |
+| GATE at the programmed code | PAD voltage at zero current | 0.688 V | 0.62 to 0.76 V |
 
-The output limits are the specification's row at typical. GATE has no row of its own, because it follows the process to hold the PA current, so its limits are the range of GATE over the four corners (0.635 V at ff_hot to 0.747 V at ss_cold). In the testmode bench of the sign-off run (extracted), each branch read at the pad differs from its own normal-mode value by at most 0.015% at every corner, so the pad reading stands for the pin.
+The limit on OUT0 is the 1% of the trim rows, and those on OUT1 to OUT7 are the specification's row at typical. GATE has no row of its own, because it follows the process to hold the PA current, so its limits are the range of GATE over the four corners at code 32 (0.627 V at ff_hot to 0.754 V at ss_cold), widened to the next hundredth. In the testmode bench of the sign-off run 2026-12-20-trim (extracted), each branch read at the pad differs from its own normal-mode value by at most 0.014% at every corner, so the pad reading stands for the pin.
 
 ## Model
 
@@ -137,12 +177,12 @@ model/bias_gen.va is compiled by `make model` (OpenVAF) into build/model/bias_ge
 
 | Corner | I_k | lambda | vg | rg | t_dead | tau_on | tau_off |
 |---|---|---|---|---|---|---|---|
-| tt | 10.043 uA | 0.18 %/V | 0.688 V | 11.0 kOhm | 0.300 us | 0.072 us | 2.78 ns |
-| ss_cold | 6.821 uA | 0.27 %/V | 0.747 V | 14.7 kOhm | 0.252 us | 0.106 us | 3.23 ns |
-| ss_hot | 15.897 uA | 0.38 %/V | 0.710 V | 9.4 kOhm | 0.716 us | 0.067 us | 2.77 ns |
-| ff_hot | 15.933 uA | 0.36 %/V | 0.635 V | 8.8 kOhm | 0.359 us | 0.067 us | 2.25 ns |
+| tt | 10.018 uA | 0.18 %/V | 0.688 V | 11.1 kOhm | 0.273 us | 0.140 us | 2.82 ns |
+| ss_cold | 7.238 uA | 0.25 %/V | 0.754 V | 14.1 kOhm | 0.294 us | 0.165 us | 3.19 ns |
+| ss_hot | 14.882 uA | 0.31 %/V | 0.708 V | 9.8 kOhm | 0.646 us | 0.136 us | 3.02 ns |
+| ff_hot | 15.129 uA | 0.31 %/V | 0.627 V | 9.2 kOhm | 0.278 us | 0.139 us | 2.38 ns |
 
-The model starts every burst as if after a long power-down. After a power-down of a fraction of a microsecond the transistors start up to 0.15 us sooner, so the model undercounts such a burst by up to 0.15 us times its static current. The long record (`make long-record`, runs/2026-12-20-long-record.md) runs the model through 1000 bursts.
+The model has no trim pins yet: its parameters are those of code 32, and a model of a trimmed part needs I_k fitted at that code. The model starts every burst as if after a long power-down. On the circuit before the trim (sign-off run of 2026-12-20) the transistors started up to 0.15 us sooner after a power-down of a fraction of a microsecond, so the model undercounts such a burst by about that time its static current; this was not measured again on the trimmed core. The long record of that run (`make long-record`, runs/2026-12-20-long-record.md) runs the model through 1000 bursts.
 
 ## Layout
 
@@ -150,7 +190,7 @@ bias_core and bias_mirror are drawn and extracted. The other blocks and the sequ
 
 | Cell | Size | Area |
 |---|---|---|
-| bias_core | 154.4 x 153.6 um | 23,714 um² |
+| bias_core | 154.4 x 227.8 um | 35,173 um² |
 | bias_mirror | 112.7 x 21.9 um | 2,471 um² |
 | bias_seq (routed by the stock flow) | 60 x 60 um die | 3,600 um² |
 
@@ -158,4 +198,4 @@ bias_core and bias_mirror are drawn and extracted. The other blocks and the sequ
 
 ![bias_mirror layout](bias_mirror.png)
 
-The plots above are drawn by `make plots RUN=2026-12-20` (doc/plots.py) from the sign-off run's own files, and the layout pictures by `make pictures`.
+The plots above are drawn by `make plots RUN=2026-12-20-trim` (doc/plots.py) from the sign-off run's own files, and the layout pictures by `make pictures`.

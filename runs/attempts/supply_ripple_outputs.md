@@ -1,6 +1,6 @@
 # Attempts at the output ripple row
 
-The project row supply_ripple_outputs holds each output's pin current to at most 2% peak to peak with 100 mV pp on VDD and the PA supply, at 1 MHz and at 20 MHz (benches/ripple.sp). Three attempts were run on 2026-12-20 with `signoff sim` of the ripple and enable benches, every block from its schematic and no mismatch. The figures below were copied from the runs' logs by reading each one. The design that stands is attempt 1; the sign-off record of the same day gives its figures on the extracted core and array.
+The project row supply_ripple_outputs holds each output's pin current to at most 2% peak to peak with 100 mV pp on VDD and the PA supply, at 1 MHz and at 20 MHz (benches/ripple.sp). Three attempts were run on 2026-12-20 with `signoff sim` of the ripple and enable benches, every block from its schematic and no mismatch. The figures below were copied from the runs' logs by reading each one. The design that stands is attempt 1. On the extracted core and array the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md) gives it, in % pp at 1 MHz and 20 MHz: 2.74 and 5.18 at tt, 4.41 and 8.46 at ss_cold, 2.41 and 3.31 at ss_hot, 1.86 and 3.00 at ff_hot. The extraction adds the wiring of IARR and VBP, and reads about twice the schematic's figures.
 
 ## Attempt 1: the test multiplexer's select supply and wells behind a filter
 
