@@ -16,12 +16,21 @@ all: sim
 
 # run every bench of the whole circuit at the typical corner, without mismatch
 # The benches simulate the drawn core and array from build/gds, so the layout comes first.
+# Every bench runs, whatever the one before gave; the benches for which signoff
+# sim reported a missed row or a failed run are named at the end.
 sim: model layout
-	@for bench in $(BENCHES); do \
+	@missed=""; \
+	for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@echo "== saturation at tt"; signoff sim $(SCHEMATIC_CONFIG) saturation --corner tt
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
+	done; \
+	echo "== saturation at tt"; \
+	signoff sim $(SCHEMATIC_CONFIG) saturation --corner tt || missed="$$missed saturation"; \
+	if [ -n "$$missed" ]; then \
+		echo "== signoff sim reported a missed row or a failed run for:$$missed"; \
+		echo "== rows that stand open are listed in signoff/pending:"; cat signoff/pending; exit 1; \
+	fi; \
+	echo "== every bench ran and met its rows at tt"
 
 # compile the Verilog-A model for ngspice
 model: $(MODEL)

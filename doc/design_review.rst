@@ -378,8 +378,9 @@ the scratch sweep named in the crossings table below.
        -40 C reached 1.50 to 1.52.
      - high
      - The weak kick is mostly a copy of the core's nfet current, and the
-       release replica is half scale at L = 4, within about 20 mV of the
-       core's working point at every corner (doc/failures.rst). The
+       release replica is half scale at L = 4, which tracks the core's
+       working point over temperature where the L = 2 replica let go 12 to
+       126 mV early (doc/failures.rst). The
        amplifier's catch holds GATE for its whole RC and no longer waits for
        an overdriven mirror. RUN_B falls more slowly and RUN holds a larger
        capacitor. No timer and no static current were added.
@@ -392,8 +393,8 @@ the scratch sweep named in the crossings table below.
        inside 2 us, with the trim still to be added to VBP.
      - medium
      - VBP's gate area stays below the untrimmed core's (4510 um² against
-       4766 um²), and the earlier release at hot corners gives the core's
-       own loop less to do.
+       4766 um²), and the release replica now lets go near the working point
+       when hot, so the core's own loop has less left to settle.
      - crossed_settle at fs, 1.62 V, 125 C: 1.73 us
    * - U3
      - The PA ratio was +10.6% at fs, 1.62 V, 125 C, +12.8% at fs, 1.8 V,

@@ -145,14 +145,29 @@ Enable overshoot when cold at 1.98 V
      capacitance of the old extraction added to fs, fg, VBN and VBP, because
      the release is late by as long as the replica takes to pull fs down.
 
-   The replica is now half scale at L = 4 (within about 20 mV of the core's
-   working point over corners) with twice the current to pull fs down, and the
-   weak kick is a fixed device of L = 10 beside a copy of the core current.
+   The replica is now half scale at L = 4 (a quarter-scale pair at L = 4 let
+   go within 35 mV of the core's working point over six corners, against
+   126 mV at L = 2) with twice the current to pull fs down, and the weak kick
+   is a fixed device of L = 10 beside a copy of the core current. On the
+   extraction the outputs now peak at 1.44 times final at ss, 1.98 V, -40 C
+   (sign-off run 2026-12-20-trim, signoff/crossed.toml).
 
 Release node above VDD
    The larger replica's channel charge lifted fs 106 mV above VDD at ss,
    1.62 V, -40 C, res low (overstress bench on the extraction). Its MOS
    capacitor went from 2/2 to 3/2.
+
+RUN below VSS when cold
+   At the same corner RUN fell 108 mV below VSS as RUN_B's fast falling edge
+   pulled it through the gates of its inverter before the inverter switched
+   (overstress bench on the extraction). RUN_B's nfet is now L = 1, and RUN's
+   MOS capacitor went from 2/2 to 4/2; the worst excursion there is 89.8 mV.
+
+Cascode bias node below VSS at power-down
+   At ff and sf, 1.98 V, -40 C, res low the weak clamp on VCN dumped xma's
+   channel charge into nb, 97 mV below VSS, 3 mV inside the row. The clamp is
+   now L = 3 instead of 1, and the worst excursion of any core net there is
+   85 mV (ff) and 90 mV (sf) in the scratch sweep of the crossings.
 
 Mirror array and test multiplexer
 ---------------------------------

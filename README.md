@@ -94,7 +94,8 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3, OpenVAF, Icarus Verilog 12 or later, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen, KLayout and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
     make         # draw the layout, compile the model, then simulate every bench of the whole
-                 # circuit at tt without mismatch and print its figures
+                 # circuit at tt without mismatch, print its figures, and name at the end
+                 # each bench with a missed row (the open ones are in signoff/pending)
     make model   # compile model/bias_gen.va with OpenVAF into build/model/bias_gen.osdi
     make seq     # run the sequencer's stock flow into build/seq and write its netlists there
     make test    # what CI runs: the pytest tests, the layout, the sequencer's flow and the model, then
