@@ -41,7 +41,6 @@ HELD_STEP = "tran 2n {stop} 0 4n"
 PA_RATIO = 50
 
 # held code at ss_cold: the compliance steps of benches/compliance.sp
-COMPLIANCE_CORNER = {"process": "ss", "vdd": 1.62, "temp": -40.0}
 COMPLIANCE_HOLD = 0.9
 COMPLIANCE_HELD = (19.5e-6, 20e-6)
 COMPLIANCE_FIRST = 20e-6
@@ -349,12 +348,6 @@ def corner_conditions(environment):
     return conditions
 
 
-def wants_compliance(conditions):
-    return (conditions["process"] == COMPLIANCE_CORNER["process"]
-            and math.isclose(conditions["vdd"], COMPLIANCE_CORNER["vdd"])
-            and math.isclose(conditions["temp"], COMPLIANCE_CORNER["temp"]))
-
-
 def check_production(folder, table):
     """Fail unless the sweep ran at the production supply and temperature."""
     supply = column(table, "v(vdd)")
@@ -398,7 +391,7 @@ def production(found, folder):
     return figures["code"]
 
 
-def held(found, folder, code, conditions):
+def held(found, folder, code):
     began = time.monotonic()
     replica = replica_probes(found["netlist"])
     print(f"replica current read from {len(replica)} fingers")
@@ -417,10 +410,8 @@ def held(found, folder, code, conditions):
     print(f"held_peak_pa_ratio = {peaks[0]['pa_ratio']:.4f}")
     print(f"held_ratio_err_pct = {ratio_error_pct(static['pa'], static['replica']):.4f}")
     print(f"held enable and operating point took {time.monotonic() - began:.1f} s")
-    if not wants_compliance(conditions):
-        return
 
-    # step the outputs at the cold slow corner
+    # step the outputs, which the compliance row reads at ss_cold
     began = time.monotonic()
     table = run(folder, "compliance", compliance_deck(found, folder, code), "compliance.txt", COMPLIANCE_STOP)
     deviation, number, level = compliance_deviation(table)
@@ -452,7 +443,7 @@ def main():
         if sample_run:
             print("mismatch sample: the held-code runs are left to the corners")
         else:
-            held(found, folder, code, conditions)
+            held(found, folder, code)
     except (MeasureError, SimulationError, OSError) as problem:
         print(f"trim_bench.py failed: {problem}")
         return 1

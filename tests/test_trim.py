@@ -307,13 +307,10 @@ def test_unclear_run_kind_fails(environment, header):
         bench.is_sample(environment, CASES / header)
 
 
-def test_compliance_only_at_the_cold_slow_condition():
-    print("checking that ss at 1.62 V and -40 C alone asks for the compliance run")
+def test_corner_conditions_need_numbers():
+    print("checking that the corner's supply and temperature are read as numbers")
     conditions = bench.corner_conditions({"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"})
-    assert bench.wants_compliance(conditions)
-    for process, vdd, temp in (("ss", "1.62", "125"), ("tt", "1.62", "-40"), ("ss", "1.8", "-40"), ("ss", "1.62", "27")):
-        other = bench.corner_conditions({"SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp})
-        assert not bench.wants_compliance(other)
+    assert conditions == {"process": "ss", "vdd": 1.62, "temp": -40.0}
     with pytest.raises(MeasureError):
         bench.corner_conditions({"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "", "SIGNOFF_TEMP": "-40"})
 

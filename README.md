@@ -127,7 +127,7 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | seqreset | bias_ctrl_test and the routed sequencer: VDD ramps in 1 ms with TEST_EN low, then two strobes, a 100 ns TEST_EN low pulse and one more strobe; every select is read at six times | wrong_selects |
 | drain | the dc bench with the PA's drain supply 100 mV and 50 mV below VDD, at VDD and 20 mV and 50 mV above; window_err_pct is the worse of 100 mV below and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
 | ripple | enables, then puts 100 mV pp on VDD and the PA's drain at 1 MHz, and again at 20 MHz, and reads five and forty periods of steady ripple | out_ripple_pct (worst output pin current, pp over mean, and worst tone), gate_ripple_mv, pa_ripple_pct, and the same for each tone |
-| trim | one command bench (benches/trim_bench.py): at 1.8 V and 27 C whatever the corner's own supply and temperature, enables and steps TRIM through the 64 codes at 0.5 us each, replays the production search on OUT0's readings, then holds the code found at the corner's own supply and temperature for an enable, the operating point and, at ss_cold, the compliance steps; mismatch samples run the sweep alone | trimmed_err_pct, code, step_min_pct, step_max_pct, gain_low, gain_high, held_settle_us, held_ratio_err_pct, held_dev_pct, held_iout0_ua |
+| trim | one command bench (benches/trim_bench.py): at 1.8 V and 27 C whatever the corner's own supply and temperature, enables and steps TRIM through the 64 codes at 0.5 us each, replays the production search on OUT0's readings, then holds the code found at the corner's own supply and temperature for an enable, the operating point and the compliance steps, which a row reads at ss_cold; mismatch samples run the sweep alone | trimmed_err_pct, code, step_min_pct, step_max_pct, gain_low, gain_high, held_settle_us, held_ratio_err_pct, held_dev_pct, held_iout0_ua |
 | logic | Icarus Verilog: the self-checking sequence bench and the reset test, on rtl/bias_seq.sv and on the routed cells/bias_seq.v with the kit's functional cell models (benches/logic.py) | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow on bias_seq (flow/run.sh), its worst setup and hold slack at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, and the router's DRC, antenna and Magic DRC counts of the final GDS | slack_ns, violations |
 
