@@ -429,7 +429,14 @@ the scratch sweep named in the crossings table below.
      - medium
      - The sim target builds the layout and the model first and runs every
        bench without mismatch.
-     - `make` in a fresh clone, run to its end: @@U5@@
+     - `make` in a fresh clone with an empty HOME on 2026-12-20: it drew
+       the layout, compiled the model and ran dc to drain with every row met
+       at tt, then stopped at ripple's missed row. The loop now runs every
+       bench and names the misses at the end. Run again in that clone, it
+       went on past ripple (named, its row stands in signoff/pending), and
+       after the trim bench's last change trim, model and saturation ran to
+       the end with every row met. One uninterrupted `make` of the final
+       tree was not run.
    * - U6
      - The model's pins are bias_top's without TEST_EN, STROBE, PAD and the
        trim pins, so it cannot replace bias_macro in a user's netlist.

@@ -35,7 +35,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_p
 
 bias_core's ports are `VDD VSS EN EN_B TRIM0 ... TRIM5 IARR ICAS IAMP RUN RUN_B`. At enable, a strong kick slews VBP until a short copy of the core pfet conducts, a weak kick carries it on, and a copy of the core current lifts VBN, while ICAS and VCN are lifted with them. Most of the weak kick is a copy of the core's nfet current, so it follows the core current over temperature and supply. The fast start lets go when VBN passes the constant-gm point of a half-scale replica of L = 4 um, and only then does RUN enable the amplifier, so neither the outputs nor the PA start before the core runs.
 
-The trim DAC sits on VBP beside the legs. IARR takes a base leg of 13 unit fingers (18/5) and trim fingers of 1.5/4.5, each a fifth of a unit at tt: three always on, bits 0 to 2 with 1, 2 and 4 fingers, and seven segments of 8 fingers that bits 3 to 5 switch as a thermometer code. ICAS takes 3 units and a quarter of the same trim, so the array's cascode bias follows the trimmed current. Each bit or segment steers its fingers into IARR or into a dump diode through a pair of pfet switches, so VBP's load is the same at every code. Code 32 gives the untrimmed current, and one code is 1.0% of it at tt. The pins are buffered by long-channel inverters and decoded by long-channel gates, which draw only leakage at a static code.
+The trim DAC sits on VBP beside the legs. IARR takes a base leg of 13 unit fingers (18/5) and trim fingers of 1.5/4.5, each a fifth of a unit at tt: three always on, bits 0 to 2 with 1, 2 and 4 fingers, and seven segments of 8 fingers that bits 3 to 5 switch as a thermometer code. ICAS takes 3 units, two always-on trim fingers and two fingers a segment, so the array's cascode bias follows the trimmed current in steps of eight codes. Each bit or segment steers its fingers into IARR or into a dump diode through a pair of pfet switches, so VBP's load is the same at every code. Code 32 gives the untrimmed current, and one code is 1.0% of it at tt. The pins are buffered by long-channel inverters and decoded by long-channel gates, which draw only leakage at a static code.
 
 ## Results
 
