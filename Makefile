@@ -9,28 +9,26 @@ CROSSED_CONFIG := signoff/crossed.toml
 MODEL := build/model/bias_gen.osdi
 # name of a record in runs/, the day unless given (make record RECORD=2026-12-20-trim)
 RECORD ?= $(shell date +%F)
+# cores that make and make test fill with simulations, all of the machine's unless given (make CORES=2)
+CORES ?= $(shell nproc)
 
-.PHONY: all sim model layout pictures plots seq test pytest signoff deps record record-schematic long-record
+.PHONY: all sim model layout pictures plots ripple-sweep seq test pytest signoff deps record record-tables record-schematic long-record
 
 all: sim
 
 # run every bench of the whole circuit at the typical corner, without mismatch
-# The benches simulate the drawn core and array from build/gds, so the layout comes first.
-# Every bench runs, whatever the one before gave; the benches for which signoff
-# sim reported a missed row or a failed run are named at the end.
+# The benches simulate the drawn blocks from build/gds, so the layout comes first.
+# One signoff sim runs the benches side by side on CORES cores. signoff sim
+# judges each row without the pending list, so a row that signoff/pending lists
+# as open still ends this target with a non-zero status; make test judges the
+# list.
 sim: model layout
-	@missed=""; \
-	for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
-	done; \
+	@mkdir -p build/sim; status=0; \
 	echo "== saturation at tt"; \
-	signoff sim $(SCHEMATIC_CONFIG) saturation --corner tt || missed="$$missed saturation"; \
-	if [ -n "$$missed" ]; then \
-		echo "== signoff sim reported a missed row or a failed run for:$$missed"; \
-		echo "== rows that stand open are listed in signoff/pending:"; cat signoff/pending; exit 1; \
-	fi; \
-	echo "== every bench ran and met its rows at tt"
+	signoff sim $(SCHEMATIC_CONFIG) saturation --corner tt -j 1 --out build/sim/schematic || status=1; \
+	echo "== $(BENCHES) at tt on $(CORES) cores"; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/sim/bias || status=1; \
+	echo "== open rows in signoff/pending"; cat signoff/pending; exit $$status
 
 # compile the Verilog-A model for ngspice
 model: $(MODEL)
@@ -44,6 +42,8 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/bias_mirror.py
 	$(PYTHON_EXE) layout/bias_core.py
+	$(PYTHON_EXE) layout/bias_replica.py
+	$(PYTHON_EXE) layout/bias_amp.py
 
 # render the committed layout pictures in doc/ from the drawn GDS
 pictures: layout
@@ -54,6 +54,13 @@ plots:
 	@test -n "$(RUN)" || { echo "RUN must give the date of the record in runs/ that build/signoff/bias holds"; exit 1; }
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py --run $(RUN)
+
+# Sweep 100 mV pp of supply ripple from 100 kHz to 20 MHz at tt and ss_cold in a
+# small-signal run, keep its table in runs/ and draw doc/ripple.png; not part of CI.
+ripple-sweep: layout model
+	signoff sim benches/sweep.toml ripple_sweep --corner tt,ss_cold --samples 0 --out build/ripple-sweep
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/ripple_plot.py build/ripple-sweep runs/$(RECORD)-ripple-sweep.md doc/ripple.png --run $(RECORD)-ripple-sweep
 
 # Rerun the sequencer's flow into build/seq and write its netlists there. The
 # committed cells/bias_seq.v and cells/bias_seq.spice are copies of these two.
@@ -77,12 +84,22 @@ pytest: deps
 signoff: model seq
 	signoff run $(CONFIG)
 
-# the check that CI runs, with every sign-off run made whatever the others give and the open items printed last
-test: pytest layout seq model
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	signoff run $(LAYOUT_CONFIG) || status=$$?; \
-	signoff run $(SCHEMATIC_CONFIG) || status=$$?; \
-	signoff run $(CROSSED_CONFIG) || status=$$?; \
+# The check that CI runs: the tests and the builds side by side, then the four
+# sign-off runs side by side, each to its own verdict in build/signoff/NAME,
+# with the open items printed last. The whole circuit takes every core, since
+# its planted faults share them out at the end; the other three are short and
+# take one core each. Each line of output is prefixed with its configuration.
+test:
+	@$(MAKE) --no-print-directory -j 4 pytest layout seq model
+	@mkdir -p build/test; rm -f build/test/*.status; \
+	{ signoff run $(CONFIG) -j $(CORES); echo $$? > build/test/bias.status; } 2>&1 | sed -u 's/^/[bias] /' & \
+	{ signoff run $(LAYOUT_CONFIG) -j 1; echo $$? > build/test/core.status; } 2>&1 | sed -u 's/^/[core] /' & \
+	{ signoff run $(SCHEMATIC_CONFIG) -j 1; echo $$? > build/test/schematic.status; } 2>&1 | sed -u 's/^/[schematic] /' & \
+	{ signoff run $(CROSSED_CONFIG) -j 1; echo $$? > build/test/crossed.status; } 2>&1 | sed -u 's/^/[crossed] /' & \
+	wait; status=0; \
+	for name in bias core schematic crossed; do \
+		test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || { echo "== signoff run of signoff/$$name.toml did not exit with 0"; status=1; }; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # rerun the sign-off and keep its tables as the record of the run
@@ -91,8 +108,12 @@ record: layout seq model
 	signoff run $(LAYOUT_CONFIG) || true
 	signoff run $(SCHEMATIC_CONFIG) || true
 	signoff run $(CROSSED_CONFIG) || true
-	@{ echo "Generated by make record from signoff run on signoff/bias.toml, signoff/core.toml, signoff/schematic.toml and signoff/crossed.toml on $$(date +%F). Do not edit."; \
-	  for name in bias core schematic crossed; do echo; echo "## signoff/$$name.toml"; echo; cat build/signoff/$$name/spec/table.md; done; } > runs/$(RECORD)-signoff.md; \
+	@$(MAKE) --no-print-directory record-tables
+
+# keep the tables of the last sign-off run of each configuration, for example of make test
+record-tables:
+	@{ echo "Generated by make record-tables from the tables of the last signoff run of signoff/bias.toml, signoff/core.toml, signoff/schematic.toml and signoff/crossed.toml, written on $$(date +%F). Do not edit."; \
+	  for name in bias core schematic crossed; do echo; echo "## signoff/$$name.toml"; echo; cat build/signoff/$$name/spec/table.md || exit 1; done; } > runs/$(RECORD)-signoff.md; \
 	echo "wrote runs/$(RECORD)-signoff.md"
 
 # rerun the whole-circuit rows with every block as its schematic, for the README's schematic column
@@ -104,7 +125,14 @@ record-schematic: seq model
 	  echo; cat build/signoff/bias_schematic/spec/table.md; } > runs/$(RECORD)-schematic.md; \
 	echo "wrote runs/$(RECORD)-schematic.md"
 
-# fit the model at tt and run it alone through 1000 packet bursts; too long for CI
+# Fit the model at a corner and run it alone at a static trim code through 1000
+# packet bursts; too long for CI. Code 51 is the code that the trim bench's
+# production search finds for the ss process with high res and cap, so the
+# default is a trimmed part at ss_cold.
+LONG_CORNER ?= ss_cold
+LONG_CODE ?= 51
+LONG_OUT ?= build/long-record
 long-record: model
-	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/long-record/fit
-	$(PYTHON) benches/long_record.py build/long-record/fit/spec/model/tt/fit.json build/long-record/run runs/$(RECORD)-long-record.md
+	signoff sim $(CONFIG) model --corner $(LONG_CORNER) --samples 0 --out $(LONG_OUT)/fit
+	$(PYTHON) model/long_record.py $(LONG_OUT)/fit/spec/model/$(LONG_CORNER)/fit.json $(LONG_OUT)/run \
+		runs/$(RECORD)-long-record.md $(LONG_CODE)

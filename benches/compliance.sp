@@ -40,7 +40,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 
 .control
 save v(sweep) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-tran 10n 68u 0 20n
+tran 10n 68u 0 50n
 
 * compare each step with the output's own value at 0.9 V
 let deviations = vector(8)

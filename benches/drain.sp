@@ -13,28 +13,28 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 ren en_drive en 1k
 
+* the analog top with the replica's source on a meter
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
++ out0 out1 out2 out3 out4 out5 out6 out7 gate pad gate replica_source bias_analog
+vreplica replica_source 0 0
 
 .control
-save i(vipa) @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id]
+save i(vipa) i(vreplica)
 
-* move the PA supply from 100 mV below VDD to 50 mV above
-let offsets = vector(5)
-let offsets[0] = -100
-let offsets[1] = -50
-let offsets[2] = 0
-let offsets[3] = 20
-let offsets[4] = 50
+* hold the PA supply 100 mV below VDD through the enable, then step it to 50 mV
+* below, to VDD, and to 20 mV and 50 mV above, every 3 us with 10 ns edges
+alter @vpa_offset[pwl] = [ 0 -0.1 10u -0.1 10.01u -0.05 13u -0.05 13.01u 0 16u 0 16.01u 0.02 19u 0.02 19.01u 0.05 ]
+tran 5n 22u 0 50n
+
+* read each offset over the microsecond before the next step
 let ratios = vector(5)
 let index = 0
 while index < 5
-  alter vpa_offset dc = offsets[index]/1000
-  tran 5n 10u
-  meas tran pa avg i(vipa) from=9u to=10u
-  meas tran replica0 avg @m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-  meas tran replica1 avg @m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-  let ratios[index] = 100*(pa/(50*(replica0 + replica1)) - 1)
+  let stop = 10e-6 + 3e-6*index
+  let start = stop - 1e-6
+  meas tran pa avg i(vipa) from=$&start to=$&stop
+  meas tran replica avg i(vreplica) from=$&start to=$&stop
+  let ratios[index] = 100*(pa/(50*replica) - 1)
   let index = index + 1
 end
 

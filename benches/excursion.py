@@ -9,8 +9,9 @@ from pathlib import Path
 from wrdata import MeasureError, read_table
 
 SUPPLY = "vdd"
-CORE = "xdut.xcore."
-PORTS = ["xdut.en_on", "xdut.en_off", "xdut.iarr", "xdut.icas", "xdut.iamp", "xdut.run", "xdut.run_b"]
+TOP = "xdut.xanalog."
+CORE = TOP + "xcore."
+PORTS = [TOP + net for net in ["en_on", "en_off", "iarr", "icas", "iamp", "run", "run_b"]]
 
 
 def net_name(name):

@@ -15,50 +15,35 @@ vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-* the analog top, wired as in bias_top but with the gate line broken
-xctrl vdd 0 en en_on en_off bias_ctrl
-xcore vdd 0 en_on en_off trim0 trim1 trim2 trim3 trim4 trim5 iarr icas iamp run run_b bias_core
-xmirror vdd 0 en_on en_off iarr icas outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
-+ refn bias_mirror
-xreplica vdd 0 en_on en_off gate_replica sense refn bias_replica
-xamp vdd 0 run run_b iamp sense refn gate bias_amp
-xmux vdd 0 en_on en_off sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ outi0 outi1 outi2 outi3 outi4 outi5 outi6 outi7
-+ out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_testmux
-cw_en_on en_on 0 60f
-cw_en_off en_off 0 60f
-cw_iarr iarr 0 30f
-cw_icas icas 0 20f
-cw_iamp iamp 0 30f
-cw_refn refn 0 20f
-cw_sense sense 0 10f
-cw_gate gate 0 40f
-cw_outi0 outi0 0 15f
-cw_outi1 outi1 0 15f
-cw_outi2 outi2 0 15f
-cw_outi3 outi3 0 15f
-cw_outi4 outi4 0 15f
-cw_outi5 outi5 0 15f
-cw_outi6 outi6 0 15f
-cw_outi7 outi7 0 15f
+* the analog top with the gate line broken between the amplifier and the replica
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ out0 out1 out2 out3 out4 out5 out6 out7 gate pad gate_replica 0 bias_analog
 
 * double injection: a series voltage and a shunt current at the break
 vprobe gate_replica gate dc 0 ac {probe_volts}
 iprobe 0 gate_replica dc 0 ac {probe_amps}
 
-* start the operating point in the enabled state, from the dc bench's node voltages
-* Without these, op reaches the working point only through gmin stepping or the
-* transient fallback.
-.nodeset v(xcore.vbn)=0.75 v(xcore.vcn)=0.95 v(iarr)=0.77 v(icas)=1.06 v(iamp)=0.86
-.nodeset v(gate)=0.67 v(gate_replica)=0.67 v(sense)={vdd-0.04} v(refn)={vdd-0.04} v(xamp.mir)=0.65
-.nodeset v(en_on)={vdd} v(run)={vdd} v(run_b)=0 v(xcore.fb)={vdd}
+* start the operating point in the enabled state
+* The nodesets sit on ports of the cells, whose names an extracted netlist keeps,
+* and on four nets of the core that Newton must be given to reach the enabled
+* state directly: vbn and vcn, fb, and the trim dump, which otherwise runs to
+* several volts and stalls the dumped fingers' drains. Each value lies within
+* the spread of the four corners.
+.nodeset v(xdut.iarr)=0.765 v(xdut.icas)=1.05 v(xdut.iamp)=0.88 v(xdut.en_on)={vdd} v(xdut.en_off)=0
+.nodeset v(gate)=0.69 v(gate_replica)=0.69 v(xdut.sense)={vdd-0.05} v(xdut.refn)={vdd-0.05}
+.nodeset v(xdut.run)={vdd} v(xdut.run_b)=0
+.nodeset v(xdut.xcore.vbn)=0.73 v(xdut.xcore.vcn)=0.96 v(xdut.xcore.fb)={vdd} v(xdut.xcore.dump)=0.715
 
-* allow Newton more iterations from the nodesets
-* Op takes 30 to 60 iterations from these values, but up to 120 when any of them
-* is moved by 25 mV, which is past the default limit of 100.
-.option itl1=500
+* take the operating point by Newton alone, with up to 500 iterations
+* Gmin stepping, source stepping and the transient fallback would each hide an
+* operating point that the nodesets no longer reach, so they are switched off
+* here and before each analysis below, and a failed op stops ngspice with an
+* error, so that no phase margin is printed.
+.option itl1=500 gminsteps=0 srcsteps=0
 
 .control
+set strict_errorhandling
+optran 1 0 0 0 1u 0
 save v(gate) v(gate_replica) i(vprobe) i(vipa)
 
 * show the operating point that the loop is linearised at
@@ -74,6 +59,7 @@ let voltage_ratio = -v(gate)/v(gate_replica)
 alterparam probe_volts=0
 alterparam probe_amps=1
 reset
+optran 1 0 0 0 1u 0
 ac dec 20 10 10g
 let amp_side = -i(vprobe)
 let current_ratio = -amp_side/(amp_side + 1)

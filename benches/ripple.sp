@@ -21,9 +21,9 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 .control
 save i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa) v(gate)
 
-* run 1 MHz at 200 points a period, read five periods after five
-tran 5n 14u 0 5n
-let step_1mhz_ns = 5
+* run 1 MHz at 100 points a period, read five periods after five
+tran 5n 14u 0 10n
+let step_1mhz_ns = 10
 let out_ripple_1mhz_pct = 0
 foreach k 0 1 2 3 4 5 6 7
   meas tran swing$k pp i(vl$k) from=9u to=14u
@@ -44,11 +44,11 @@ set out_1mhz = $&out_ripple_1mhz_pct
 set gate_1mhz = $&gate_ripple_1mhz_mv
 set pa_1mhz = $&pa_ripple_1mhz_pct
 
-* run 20 MHz at 100 points a period, read 40 periods after 40
+* run 20 MHz at 50 points a period, read 40 periods after 40
 alterparam tone=20meg
 reset
-tran 0.5n 8u 0 0.5n
-let step_20mhz_ns = 0.5
+tran 0.5n 8u 0 1n
+let step_20mhz_ns = 1
 let out_ripple_20mhz_pct = 0
 foreach k 0 1 2 3 4 5 6 7
   meas tran swing$k pp i(vl$k) from=6u to=8u

@@ -24,14 +24,14 @@ set core_devices = ( xcore.xp1.msky130_fd_pr__pfet_01v8 xcore.xp2.msky130_fd_pr_
 set array_devices = ( xmirror.xcr0.msky130_fd_pr__nfet_01v8 xmirror.xcr1.msky130_fd_pr__nfet_01v8 xmirror.xc0.msky130_fd_pr__nfet_01v8 xmirror.xc1.msky130_fd_pr__nfet_01v8 xmirror.xc2.msky130_fd_pr__nfet_01v8 xmirror.xc3.msky130_fd_pr__nfet_01v8 xmirror.xc4.msky130_fd_pr__nfet_01v8 xmirror.xc5.msky130_fd_pr__nfet_01v8 xmirror.xc6.msky130_fd_pr__nfet_01v8 xmirror.xc7.msky130_fd_pr__nfet_01v8 xmirror.xcs.msky130_fd_pr__nfet_01v8 )
 set amp_devices = ( xamp.xsrc2.msky130_fd_pr__pfet_01v8 xamp.xpcas2.msky130_fd_pr__pfet_01v8 xamp.xncas2.msky130_fd_pr__nfet_01v8 xamp.xmir2.msky130_fd_pr__nfet_01v8 )
 foreach device $core_devices $array_devices $amp_devices
-  save @m.xdut.{$device}[vds] @m.xdut.{$device}[vdsat]
+  save @m.xdut.xanalog.{$device}[vds] @m.xdut.xanalog.{$device}[vdsat]
 end
 tran 5n 20u
 
 * report the smallest Vds - Vdsat of each group in mV at the end of the run
 let sat_core_mv = 1e3
 foreach device $core_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+  let margin = abs(@m.xdut.xanalog.{$device}[vds]) - abs(@m.xdut.xanalog.{$device}[vdsat])
   let last = 1e3*margin[length(margin) - 1]
   if last < sat_core_mv
     let sat_core_mv = last
@@ -40,7 +40,7 @@ end
 print sat_core_mv
 let sat_array_mv = 1e3
 foreach device $array_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+  let margin = abs(@m.xdut.xanalog.{$device}[vds]) - abs(@m.xdut.xanalog.{$device}[vdsat])
   let last = 1e3*margin[length(margin) - 1]
   if last < sat_array_mv
     let sat_array_mv = last
@@ -49,7 +49,7 @@ end
 print sat_array_mv
 let sat_amp_mv = 1e3
 foreach device $amp_devices
-  let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+  let margin = abs(@m.xdut.xanalog.{$device}[vds]) - abs(@m.xdut.xanalog.{$device}[vdsat])
   let last = 1e3*margin[length(margin) - 1]
   if last < sat_amp_mv
     let sat_amp_mv = last

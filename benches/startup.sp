@@ -18,17 +18,19 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel3 sel4 sel5 
 + out0 out1 out2 out3 out4 out5 out6 out7 gate pad bias_top
 
 * start the reference run on the core's operating point
-.nodeset v(xdut.xcore.vbp)=0.7 v(xdut.xcore.vbn)=0.71
+.nodeset v(xdut.xanalog.xcore.vbp)=0.7 v(xdut.xanalog.xcore.vbn)=0.71
 
-.tran {tramp/2000} {tramp+10u} 0 {min(tramp/500, 0.2u)}
+* step at most a fiftieth of the ramp and at most 1 us
+* The ramp keeps 50 points or more, and the settled 10 us after it takes few.
+.tran {tramp/2000} {tramp+10u} 0 {min(tramp/50, 1u)}
 
 .control
 save i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vipa)
 
-* reference run
+* reference run, 10 us from the operating point, which is as settled as 1 ms
 alterparam settled=1
 reset
-run
+tran 10n 10u 0 20n
 set reference = $curplot
 let last = length(time) - 1
 let references = vector(9)

@@ -23,7 +23,6 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 test_en strobe out0 out1 out2 
 * tester: holds PAD at 0.9 V through 1 kOhm for the outputs, forces the
 * expected gate voltage from 25.5 us, and lets go at 26.6 us to read GATE
 vhold hold_level 0 0.9
-vforce force_level 0 0.9
 rhold hold_level hold_pin 1k
 rforce force_level force_pin 1k
 vmeter hold_pin hold_meter 0
@@ -33,16 +32,21 @@ vrelay_hold relay_hold 0 pwl(0 1 25.5u 1 25.51u 0)
 vrelay_force relay_force 0 pwl(0 0 25.5u 0 25.51u 1 26.6u 1 26.61u 0)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* The tester samples GATE in normal mode until 9 us and forces that level, so
+* that one run both reads the normal values and steps the branches.
+esample sample_in 0 gate 0 1
+ssample sample_in sample relay_sample 0 relay
+csample sample 0 1n
+vrelay_sample relay_sample 0 pwl(0 1 9u 1 9.01u 0)
+eforce force_level 0 sample 0 1
+
 .control
-save i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vmeter) v(gate) v(pad)
+save i(vl0) i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vmeter) v(gate) v(pad) v(sample)
 
-* read the normal-mode values first, so that the tester forces what it expects
-tran 5n 9u
-meas tran normal_gate avg v(gate) from=8u to=9u
-alter vforce dc = $&normal_gate
-
-* step every branch onto the pad
-tran 5n 36u
+* step every branch onto the pad, in steps of at most 5 ns
+* With 10 ns at ff_hot, 20 ns at tt or 50 ns at ss_cold, the routed sequencer
+* selected the wrong branches.
+tran 5n 36u 0 5n
 foreach k 0 1 2 3 4 5 6 7
   meas tran normal$k avg i(vl$k) from=8u to=9u
 end
@@ -64,6 +68,7 @@ meas tran pin5 avg i(vl5) from=21.5u to=22u
 meas tran pin6 avg i(vl6) from=23.5u to=24u
 meas tran pin7 avg i(vl7) from=25u to=25.5u
 meas tran pad_gate avg v(pad) from=35u to=36u
+meas tran forced_gate find v(sample) at=25.5u
 
 * compare each branch with its own normal-mode value
 * A branch's pin must be open while the pad carries it, so the current left on
@@ -83,7 +88,7 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 let err_gate_pct = 100*(pad_gate/normal_gate - 1)
-print normal_gate pad_gate err_gate_pct
+print normal_gate forced_gate pad_gate err_gate_pct
 if abs(err_gate_pct) > pad_err_pct
   let pad_err_pct = abs(err_gate_pct)
 end

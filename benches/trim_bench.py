@@ -8,8 +8,7 @@ import time
 from pathlib import Path
 
 import settle
-from model_bench import SPICEINIT, SimulationError, control, run, settings, subcircuit
-from model_fit import average, column, sample, sink
+from command_bench import SPICEINIT, SimulationError, average, column, control, run, sample, settings, sink, subcircuit
 from wrdata import MeasureError
 
 TOP = Path("cells/bias_top.spice")
@@ -21,6 +20,7 @@ TRIM_PINS = " ".join(f"trim{bit}" for bit in range(BITS))
 SELECT_PINS = " ".join(f"sel{number}" for number in range(9))
 OUT_PINS = " ".join(f"out{number}" for number in range(8))
 OUTPUTS = [f"i(vl{number})" for number in range(8)]
+REPLICA = "i(vreplica)"
 
 # production test: 1.8 V and 27 C at every process and resistor corner
 PRODUCTION_VDD = 1.8
@@ -30,7 +30,7 @@ SWEEP_START = 5.5e-6
 CODE_WINDOW = 0.5e-6
 READ_WINDOW = 0.1e-6
 SWEEP_STOP = SWEEP_START + CODES * CODE_WINDOW
-SWEEP_STEP = "tran 2n {stop} 0 20n"
+SWEEP_STEP = "tran 2n {stop} 0 50n"
 SETTLE_SHARE = 0.1
 
 # held code: enable, then the static currents over the last microsecond
@@ -49,7 +49,7 @@ COMPLIANCE_DWELL = 2e-6
 COMPLIANCE_READ = 0.5e-6
 COMPLIANCE_RAMP = 20e-9
 COMPLIANCE_STOP = COMPLIANCE_FIRST + len(COMPLIANCE_LEVELS) * COMPLIANCE_DWELL
-COMPLIANCE_STEP = "tran 10n {stop} 0 20n"
+COMPLIANCE_STEP = "tran 10n {stop} 0 50n"
 
 
 def bit_levels(code):
@@ -105,8 +105,10 @@ def deck(found, folder, title, stimulus, saved, stop, step, table, loads=("outpu
 vdd vdd 0 {{vdd}}
 {stimulus}
 
+* the analog top with the replica's source on a meter
 xdut vdd 0 en {TRIM_PINS} {SELECT_PINS}
-+ {OUT_PINS} gate pad bias_top
++ {OUT_PINS} gate pad gate replica_source bias_analog
+vreplica replica_source 0 0
 
 {control({'control': '', 'table': table}, saved, stop, step)}"""
 
@@ -128,29 +130,21 @@ def sweep_deck(found, folder):
                 SWEEP_STOP, SWEEP_STEP, "sweep.txt", loads=loads, conditions=conditions)
 
 
-def replica_probes(netlist):
-    """Drain current vectors of the replica's fingers (its nfets from SENSE to GATE), summed as benches/dc.sp sums them."""
-    probes = []
-    for line in subcircuit(netlist, "bias_replica")[1:-1]:
-        words = line.split(";")[0].split()
-        if len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == "sky130_fd_pr__nfet_01v8":
-            if [word.lower() for word in words[1:3]] == ["sense", "gate"]:
-                probes.append(f"@m.xdut.xreplica.{words[0].lower()}.msky130_fd_pr__nfet_01v8[id]")
-    if not probes:
-        raise MeasureError(f"{netlist}: bias_replica holds no nfet_01v8 from SENSE to GATE")
-    return probes
-
-
-def held_deck(found, folder, code, replica):
+def held_deck(found, folder, code):
     stimulus = "\n".join([
         pwl_source("en", "en", [(0.0, "0"), (HELD_ENABLE, "{vdd}")]),
         "",
         f"* hold trim code {code}",
         trim_held_ties(code),
     ])
-    saved = "v(en) " + " ".join(OUTPUTS) + " i(vipa) v(gate) " + " ".join(replica)
+    saved = "v(en) " + " ".join(OUTPUTS) + f" i(vipa) v(gate) {REPLICA}"
     return deck(found, folder, f"Bias generator enable and operating point at trim code {code}", stimulus, saved,
                 HELD_STOP, HELD_STEP, "held.txt")
+
+
+def top_subcircuits(path):
+    """bias_top and the bias_analog that it wraps, which the decks instantiate, from .subckt to .ends."""
+    return subcircuit(path, "bias_top") + [""] + subcircuit(path, "bias_analog")
 
 
 def compliance_sweep():
@@ -294,11 +288,11 @@ def ratio_error_pct(pa, replica):
     return 100.0 * (pa / (PA_RATIO * replica) - 1)
 
 
-def held_static(table, probes):
+def held_static(table):
     """OUT0, PA and replica currents averaged over the static window of the held run."""
     time_column = table[next(iter(table))]
     pa = average(time_column, column(table, "i(vipa)"), *HELD_STATIC)
-    replica = sum(average(time_column, column(table, name), *HELD_STATIC) for name in probes)
+    replica = average(time_column, column(table, REPLICA), *HELD_STATIC)
     out0 = average(time_column, sink(table, "i(vl0)"), *HELD_STATIC)
     return {"pa": pa, "replica": replica, "out0": out0}
 
@@ -393,14 +387,14 @@ def production(found, folder):
 
 def held(found, folder, code):
     began = time.monotonic()
-    replica = replica_probes(found["netlist"])
-    print(f"replica current read from {len(replica)} fingers")
-    table = run(folder, "held", held_deck(found, folder, code, replica), "held.txt", HELD_STOP)
-    edges = settle.enable_settling(table)
+    table = run(folder, "held", held_deck(found, folder, code), "held.txt", HELD_STOP)
+
+    # settle the outputs and the PA, as the enable bench does, without the replica's meter
+    edges = settle.enable_settling({name: values for name, values in table.items() if name != REPLICA})
     peaks = settle.enable_peaks(table)
     if len(edges) != 1 or len(peaks) != 1:
         raise MeasureError(f"the enable rose {len(edges)} times, where the held run raises it once")
-    static = held_static(table, replica)
+    static = held_static(table)
     print(f"highest output peak on {peaks[0]['out_name']}")
     print(f"held_iout0_ua = {static['out0'] * 1e6:.5f}")
     print(f"held_ipa_ma = {static['pa'] * 1e3:.6f}")
@@ -432,9 +426,8 @@ def main():
         kind = f"sample {os.environ['SIGNOFF_SEED']}" if sample_run else "corner"
         print(f"trim bench at {found['corner']} ({kind}, {conditions['vdd']:g} V, {conditions['temp']:g} C) in {folder}")
 
-        # copy bias_top without its .include lines into the run folder
-        top = subcircuit(TOP, "bias_top")
-        (folder / "bias_top.spice").write_text("\n".join(top) + "\n")
+        # copy bias_top and bias_analog without their .include lines into the run folder
+        (folder / "bias_top.spice").write_text("\n".join(top_subcircuits(TOP)) + "\n")
 
         # find the code at the production condition
         code = production(found, folder)

@@ -8,6 +8,15 @@
 
 .subckt bias_top VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 GATE PAD
+xanalog VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 GATE PAD GATE VSS bias_analog
+.ends bias_top
+
+* The replica's gate and source are pins of their own here, so that the loop
+* bench can break the gate line and the dc benches can meter the replica
+* current, which the extraction leaves no device name to probe.
+.subckt bias_analog VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 GATE PAD GATE_REPLICA VSS_REPLICA
 
 * enable buffer
 xctrl VDD VSS EN en_on en_off bias_ctrl
@@ -18,7 +27,7 @@ xmirror VDD VSS en_on en_off iarr icas outi0 outi1 outi2 outi3 outi4 outi5 outi6
 + refn bias_mirror
 
 * replica loop
-xreplica VDD VSS en_on en_off GATE sense refn bias_replica
+xreplica VDD VSS GATE_REPLICA sense refn VSS_REPLICA bias_replica
 xamp VDD VSS run run_b iamp sense refn GATE bias_amp
 
 * test multiplexer
@@ -43,4 +52,4 @@ cw_outi4 outi4 VSS 15f ; estimated wire load
 cw_outi5 outi5 VSS 15f ; estimated wire load
 cw_outi6 outi6 VSS 15f ; estimated wire load
 cw_outi7 outi7 VSS 15f ; estimated wire load
-.ends bias_top
+.ends bias_analog

@@ -265,6 +265,30 @@ PA ratio at the skewed corners
    now instanced per finger, as a drawn device extracts, and the ratio is
    +1.6 to +2.3% at every corner and crossing run.
 
+Gate line ripple at 20 MHz
+   With 100 mV pp on VDD and the PA supply at 20 MHz, GATE rippled 10.0 to
+   12.3 mV pp at the four corners. A small-signal run that put the ripple on
+   one block's supply at a time gave, at tt, 8.1 mV from the PA's own
+   drain-gate capacitance, 6.5 mV from the replica's sense resistors, 4.3 mV
+   from the core and 2.0 mV from the amplifier's own supply (the test
+   multiplexer gave 0.01 mV). All of these are currents into GATE, whose
+   impedance was 13 kOhm from 1 to 20 MHz, where the loop no longer rejects
+   them. Nine times the compensation (45 x 45 um of MIM) held GATE to 2.2 mV
+   but left the amplifier's 3.5 uA to slew 4.5 pF at ss_cold after the kick,
+   and the enable took 1.92 us there. The fix is below.
+
+Held gate line after a longer kick
+   With 35 x 35 um of compensation, lengthening both the kick and the hold by
+   3.7 times kept the catch diode on for about 0.5 us. It pins GATE where the
+   diode takes the amplifier's output current, 0.58 V at tt against 0.69 V
+   final, so the enable took 1.52 us at tt and 2.28 us at fs, 1.62 V, 125 C.
+   Only the kick is now longer (xcdelay 19 x 19 um, about 70 ns), and a
+   0.2 pF capacitor on SENSE gives R_S about R_REF's time constant. GATE ripples
+   at most 2.04 mV pp at the four corners (ff_hot, 1 MHz), the phase margin is
+   76.7 deg or more, and the enable takes at most 1.62 us at the locked corners
+   and 1.78 us at the crossings (scratch runs on the schematic amplifier with
+   the core and array extracted).
+
 Benches
 -------
 

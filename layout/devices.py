@@ -8,13 +8,13 @@ GRID = 5  # nm
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "rpm": (86, 20), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 PIN = 16
 
 # cut sizes and spacings
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2)}
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
 
 # Source and drain strips are 0.29 um wide, room for one contact column. The gate bar keeps
 # its contacts 0.24 um from the diffusion because Magic wants 0.235 um from p+ (licon.9).
@@ -113,6 +113,24 @@ def mos(x, y, w, l, fingers=1, kind="n", gate="top", pad=None):
         rect("li", pads[0][0], bar[0] + 0.08, pads[-1][2], bar[0] + 0.25)
         rect("met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
     return {"strips": strips, "gate": (pads[0][0], pads[0][1], pads[-1][2], pads[0][3])}
+
+
+def fingers(x, y, count, w, l=0.15):
+    """count fingers of a short nfet on one diffusion from (x, y), gates joined by a bar below.
+
+    A 0.15 um gate has no room for a contact of its own, so the bar runs the length of the
+    diffusion and is contacted along it. Returns the met1 of every strip and of the bar.
+    """
+    end = x + (count + 1) * SD + count * l
+    rect("diff", x, y, end, y + w)
+    rect("nsdm", x - IMPLANT, y - IMPLANT, end + IMPLANT, y + w + IMPLANT)
+    strips = [sd_strip(x + index * (SD + l), y, x + index * (SD + l) + SD, y + w) for index in range(count + 1)]
+    bar = (y - BAR_GAP - BAR, y - BAR_GAP)
+    for index in range(count):
+        left = x + SD + index * (SD + l)
+        rect("poly", left, bar[0], left + l, y + w + 0.13)
+    rect("poly", x, bar[0], end, bar[1])
+    return strips, poly_contacts(x + 0.1, end - 0.1, bar[0] + 0.08)
 
 
 def tap(x1, y1, x2, y2, kind="p", metal=True):

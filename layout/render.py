@@ -1,4 +1,4 @@
-# Makes the layout pictures doc/bias_core.png and doc/bias_mirror.png
+# Makes the layout pictures doc/bias_core.png, doc/bias_mirror.png, doc/bias_replica.png and doc/bias_amp.png
 import os
 from pathlib import Path
 
@@ -40,7 +40,7 @@ def render(name, colours):
 def main():
     colours = kit_colours()
     print(f"layer colours from {colours or 'KLayout defaults'}")
-    for name in ("bias_core", "bias_mirror"):
+    for name in ("bias_core", "bias_mirror", "bias_replica", "bias_amp"):
         render(name, colours)
 
 

@@ -29,7 +29,7 @@ def test_known_excursion_above_the_supply(capsys):
 
     # the mirror net at 2.6 V and the supply current are not bias_core nets
     assert figures["excursion_mv"] == pytest.approx(400.0, abs=0.1)
-    assert net == "xdut.xcore.fs"
+    assert net == "xdut.xanalog.xcore.fs"
     assert figures["excursion_time_us"] == pytest.approx(2.0, abs=1e-3)
 
 
@@ -37,7 +37,7 @@ def test_below_ground_wins_in_the_other_order(capsys):
     print("checking that a port 0.6 V below ground beats an inner node 0.4 V above the supply")
     figures, net = printed(capsys, CASES / "excursion_below.txt")
     assert figures["excursion_mv"] == pytest.approx(600.0, abs=0.1)
-    assert net == "xdut.run"
+    assert net == "xdut.xanalog.run"
     assert figures["excursion_time_us"] == pytest.approx(3.0, abs=1e-3)
 
 
@@ -45,14 +45,14 @@ def test_nets_inside_the_rails_give_a_negative_figure(capsys):
     print("checking that the least margin is printed when no net leaves the rails")
     figures, net = printed(capsys, CASES / "excursion_inside.txt")
     assert figures["excursion_mv"] == pytest.approx(-20.0, abs=0.1)
-    assert net == "xdut.en_off"
+    assert net == "xdut.xanalog.en_off"
 
 
 def test_extracted_net_names_count(capsys):
     print("checking a Magic net name of the core, past a core branch current and a device body node")
     figures, net = printed(capsys, CASES / "excursion_extracted.txt")
     assert figures["excursion_mv"] == pytest.approx(250.0, abs=0.1)
-    assert net == "xdut.xcore.a_1200_340#"
+    assert net == "xdut.xanalog.xcore.a_1200_340#"
     assert figures["excursion_time_us"] == pytest.approx(2.0, abs=1e-3)
 
 
@@ -62,7 +62,7 @@ def test_explicit_vector_names_read_alike():
     named = {(name if name == "time" or "#" in name else f"v({name})"): column for name, column in table.items()}
     volts, net, moment = excursion.worst_excursion(named)
     assert volts == pytest.approx(0.4, abs=1e-4)
-    assert net == "xdut.xcore.fs"
+    assert net == "xdut.xanalog.xcore.fs"
 
 
 def test_repeated_scale_is_dropped():

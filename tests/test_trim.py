@@ -224,42 +224,68 @@ def test_unsettled_window_takes_the_whole_window():
 
 # held code
 
-def static_table(pa, fingers, out0=10e-6):
+def static_table(pa, replica, out0=10e-6):
     moments = [bench.HELD_STATIC[0] - 1e-6 + index * 10e-9 for index in range(201)]
     table = {"time": moments, "i(vipa)": [pa] * len(moments), "i(vl0)": [-out0] * len(moments)}
-    for name, value in fingers.items():
-        table[name] = [value] * len(moments)
+    if replica is not None:
+        table[bench.REPLICA] = [replica] * len(moments)
     return table
 
 
-def test_replica_fingers_from_the_netlist():
-    print("checking that both fingers from SENSE to GATE are read and the dummy is not")
-    probes = bench.replica_probes(CASES / "trim_cells_two_fingers.spice")
-    assert probes == ["@m.xdut.xreplica.xfinger0.msky130_fd_pr__nfet_01v8[id]",
-                      "@m.xdut.xreplica.xfinger1.msky130_fd_pr__nfet_01v8[id]"]
-
-
-def test_replica_without_fingers_fails():
-    print("checking that a replica without an nfet from SENSE to GATE fails")
-    with pytest.raises(MeasureError, match="no nfet"):
-        bench.replica_probes(CASES / "trim_cells_no_replica.spice")
-
-
-def test_held_ratio_sums_the_fingers():
-    print("checking 1.02 mA against 50 times two 10 uA fingers, +2%")
-    probes = bench.replica_probes(CASES / "trim_cells_two_fingers.spice")
-    static = bench.held_static(static_table(1.02e-3, {probes[0]: 10e-6, probes[1]: 10e-6}), probes)
+def test_held_ratio_from_the_replica_meter():
+    print("checking 1.02 mA against 50 times 20 uA on the replica's meter, +2%, and 0.98 mA, -2%")
+    static = bench.held_static(static_table(1.02e-3, 20e-6))
     assert static["replica"] == pytest.approx(20e-6, rel=1e-9)
     assert static["out0"] == pytest.approx(10e-6, rel=1e-9)
     assert bench.ratio_error_pct(static["pa"], static["replica"]) == pytest.approx(2.0, abs=1e-6)
     assert bench.ratio_error_pct(0.98e-3, 20e-6) == pytest.approx(-2.0, abs=1e-6)
 
 
-def test_held_ratio_without_a_finger_fails():
-    print("checking that a run missing one finger's current fails")
-    probes = bench.replica_probes(CASES / "trim_cells_two_fingers.spice")
+def test_held_ratio_from_the_known_file():
+    print("checking trim_held_known.txt: 1.03 mA against a replica ramp from 19 uA to 21 uA, +3%")
+    static = bench.held_static(read_table(CASES / "trim_held_known.txt"))
+    assert static["replica"] == pytest.approx(20e-6, rel=1e-9)
+    assert static["pa"] == pytest.approx(1.03e-3, rel=1e-9)
+    assert static["out0"] == pytest.approx(10e-6, rel=1e-9)
+    assert bench.ratio_error_pct(static["pa"], static["replica"]) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_held_ratio_without_the_replica_meter_fails():
+    print("checking that a run without the replica meter's current fails")
     with pytest.raises(MeasureError, match="no column"):
-        bench.held_static(static_table(1.02e-3, {probes[0]: 10e-6}), probes)
+        bench.held_static(static_table(1.02e-3, None))
+
+
+def test_garbled_held_run_fails():
+    print("checking that a held run with a garbled replica current fails")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(CASES / "trim_held_garbled.txt")
+
+
+def test_reversed_replica_fails():
+    print("checking that a replica current of the wrong sign fails")
+    static = bench.held_static(static_table(1.02e-3, -20e-6))
+    with pytest.raises(MeasureError, match="replica carries"):
+        bench.ratio_error_pct(static["pa"], static["replica"])
+
+
+# analog top
+
+def test_top_and_analog_are_copied():
+    print("checking that bias_top and bias_analog are both copied, without the .include lines")
+    lines = bench.top_subcircuits(CASES / "trim_top_known.spice")
+    assert [line.split()[:2] for line in lines if line.lower().startswith(".subckt")] == \
+        [[".subckt", "bias_top"], [".subckt", "bias_analog"]]
+    assert sum(line.lower().startswith(".ends") for line in lines) == 2
+    assert not any(line.lower().startswith(".include") for line in lines)
+    analog = next(line for line in lines if line.lower().startswith(".subckt bias_analog"))
+    assert analog.split()[-4:] == ["GATE", "PAD", "GATE_REPLICA", "VSS_REPLICA"]
+
+
+def test_top_without_analog_fails():
+    print("checking that a top file without bias_analog fails")
+    with pytest.raises(MeasureError, match="bias_analog 0 times"):
+        bench.top_subcircuits(CASES / "trim_top_no_analog.spice")
 
 
 def compliance_table(deviations):
@@ -341,7 +367,7 @@ def test_failed_simulation_exits_non_zero_without_figures(tmp_path, monkeypatch,
     print("checking that a failed sweep ends the bench with code 1 and no figure")
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "trim_header_corner.spice"),
-                        "SIGNOFF_NETLIST": str(CASES / "trim_cells_two_fingers.spice"), "SIGNOFF_SEED": "",
+                        "SIGNOFF_NETLIST": str(CASES / "trim_top_known.spice"), "SIGNOFF_SEED": "",
                         "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.62",
                         "SIGNOFF_TEMP": "-40"}.items():
         monkeypatch.setenv(name, value)

@@ -94,17 +94,19 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3, OpenVAF, Icarus Verilog 12 or later, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen, KLayout and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
     make         # draw the layout, compile the model, then simulate every bench of the whole
-                 # circuit at tt without mismatch, print its figures, and name at the end
-                 # each bench with a missed row (the open ones are in signoff/pending)
+                 # circuit at tt without mismatch, side by side on every core (CORES=N for
+                 # fewer), print the figures and rows, then signoff/pending
     make model   # compile model/bias_gen.va with OpenVAF into build/model/bias_gen.osdi
     make seq     # run the sequencer's stock flow into build/seq and write its netlists there
-    make test    # what CI runs: the pytest tests, the layout, the sequencer's flow and the model, then
-                 # signoff run on signoff/bias.toml, signoff/core.toml, signoff/schematic.toml and
-                 # signoff/crossed.toml, then signoff/pending
+    make test    # what CI runs: the pytest tests, the layout, the sequencer's flow and the model
+                 # side by side, then signoff run on signoff/bias.toml, signoff/core.toml,
+                 # signoff/schematic.toml and signoff/crossed.toml side by side, then signoff/pending
 
-`make layout` needs PYTHON_EXE, a Python with the klayout module. The benches simulate the drawn core and array from build/gds/, so `make`, `make test` and `make record` draw them first. `make model` needs openvaf, and the model bench needs its output, so `make test` and `make sim` compile it first. `make record` reruns the four sign-offs and keeps their tables in runs/ under the day, or under RECORD if you give it, and `make record-schematic` reruns the whole-circuit rows with every block as its schematic. `make plots RUN=DATE` draws the datasheet's plots from the last `make record`, and `make long-record` runs the model through 1000 bursts (see Model).
+`make` runs the saturation bench, then one `signoff sim` of the thirteen whole-circuit benches at tt, which runs them side by side on CORES cores with one ngspice thread each. signoff sim judges each row without the pending list, so `make` exits with a non-zero status while a row that signoff/pending lists is missed at tt (today the outputs' supply ripple); `make test` is the sign-off, which reads the list. With CORES=2, on a machine that other work shared, `make` took 8.5 minutes on 2026-12-20 (970 s of CPU). Its longest runs were testmode (287 s) and model (235 s), so more cores cannot bring it much below five minutes.
 
-Every deck ties the TRIM pins to code 32, the untrimmed current, through benches/loads/trim.spice, and every locked row is judged there. That file reads the code from the parameter `code`, so `signoff sim signoff/bias.toml BENCH --corner tt --at code=45` runs a bench at another code. Only the trim bench moves the code itself.
+`make layout` needs PYTHON_EXE, a Python with the klayout module. The benches simulate the drawn blocks from build/gds/, so `make`, `make test` and `make record` draw them first. `make model` needs openvaf, and the model bench needs its output, so `make test` and `make sim` compile it first. `make record` reruns the four sign-offs and keeps their tables in runs/ under the day, or under RECORD if you give it (`make record-tables` keeps those of the last runs, such as `make test`'s), and `make record-schematic` reruns the whole-circuit rows with every block as its schematic. `make plots RUN=DATE` draws the datasheet's plots from the last `make record`, and `make long-record` runs the model through 1000 bursts (see Model).
+
+Every deck ties the TRIM pins to code 32, the untrimmed current, through benches/loads/trim.spice, and every locked row is judged there, the model's rows at codes 0 and 63 as well. That file reads the code from the parameter `code`, so `signoff sim signoff/bias.toml BENCH --corner tt --at code=45` runs a bench at another code. Only the trim bench and the model bench move the code themselves.
 
 The committed cells/bias_seq.v and cells/bias_seq.spice are what `make seq` writes, and the sign-off checks that the two are equal (its rebuilt check). After a change to rtl/bias_seq.sv or the flow, run `make seq` and copy both from build/seq/.
 
@@ -122,10 +124,10 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | loop | breaks GATE between the amplifier and the replica with a double-injection probe | pm_deg, ugf_mhz |
 | overstress | enables after 3 us of power-down, powers down, enables again after a 0.2 us gap and powers down, in 15 us; benches/excursion.py finds the largest swing of any bias_core net above VDD or below 0 V | excursion_mv |
 | saturation | the dc bench's operating point, read from Vds and Vdsat of the stack devices | sat_core_mv, sat_array_mv, sat_amp_mv |
-| model | fits the Verilog-A model from block runs, then runs it and the whole circuit through a static period and a 2 us and a 5 us burst (benches/model_bench.py) | iout_err_pct, burst_err_pct, the burst charges and the fitted parameters |
-| testmode | bias_macro: reads every output and GATE in normal mode, raises TEST_EN, then strobes every 2 us; a tester holds PAD at 0.9 V through 1 kOhm for OUT0 to OUT7, forces it to the normal-mode GATE voltage before the GATE strobe and lets go 0.6 us after it | pad_err_pct, open_pin_pct |
+| model | fits the Verilog-A model from block runs at trim codes 32, 0 and 63, runs it and the whole circuit through a 2 us and a 5 us burst at each of the three codes, and steps the model's test mode (model/model_bench.py) | iout_err_pct, burst_err_pct (each also per code), testmode_wrong, the burst charges and the fitted parameters |
+| testmode | bias_macro: reads every output and GATE in normal mode, raises TEST_EN, then strobes every 2 us; a tester holds PAD at 0.9 V through 1 kOhm for OUT0 to OUT7, forces it to the GATE voltage that it sampled in normal mode before the GATE strobe and lets go 0.6 us after it | pad_err_pct, open_pin_pct |
 | seqreset | bias_ctrl_test and the routed sequencer: VDD ramps in 1 ms with TEST_EN low, then two strobes, a 100 ns TEST_EN low pulse and one more strobe; every select is read at six times | wrong_selects |
-| drain | the dc bench with the PA's drain supply 100 mV and 50 mV below VDD, at VDD and 20 mV and 50 mV above; window_err_pct is the worse of 100 mV below and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
+| drain | the dc bench with the PA's drain supply 100 mV below VDD, then stepped every 3 us to 50 mV below, to VDD and to 20 mV and 50 mV above, each read over the microsecond before the next step; window_err_pct is the worse of 100 mV below and 50 mV above | ratio_*_pct, slope_pct_per_mv, window_err_pct |
 | ripple | enables, then puts 100 mV pp on VDD and the PA's drain at 1 MHz, and again at 20 MHz, and reads five and forty periods of steady ripple | out_ripple_pct (worst output pin current, pp over mean, and worst tone), gate_ripple_mv, pa_ripple_pct, and the same for each tone |
 | trim | one command bench (benches/trim_bench.py): at 1.8 V and 27 C whatever the corner's own supply and temperature, enables and steps TRIM through the 64 codes at 0.5 us each, replays the production search on OUT0's readings, then holds the code found at the corner's own supply and temperature for an enable, the operating point and the compliance steps, which a row reads at ss_cold; mismatch samples run the sweep alone | trimmed_err_pct, code, step_min_pct, step_max_pct, gain_low, gain_high, held_settle_us, held_ratio_err_pct, held_dev_pct, held_iout0_ua |
 | logic | Icarus Verilog: the self-checking sequence bench and the reset test, on rtl/bias_seq.sv and on the routed cells/bias_seq.v with the kit's functional cell models (benches/logic.py) | failures, unknown_outputs |
@@ -143,80 +145,127 @@ The design review of the plan and what covers each finding is in doc/design_revi
 
 ## Model
 
-model/bias_gen.va is a behavioural model of the macro in Verilog-A, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi`. It carries records too long for the transistors, such as the long record below. Its pins are those of bias_top without the test multiplexer's and the trim pins, and its parameters are fitted at code 32.
+model/bias_gen.va is a behavioural model of the macro in Verilog-A, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi`. Its pins are those of bias_macro in the same order, so an instance of it can take the macro's place in a netlist (an ngspice instance name must begin with N). It carries records too long for the transistors, such as the long record below.
 
 | Pin | Function |
 |---|---|
-| VDD, VSS | supply; EN is compared with half of V(VDD, VSS) |
+| VDD, VSS | supply; EN, TRIM0 to TRIM5, TEST_EN and STROBE are compared with half of V(VDD, VSS) |
 | EN | enable |
-| OUT0 to OUT7 | sinks of I_k (1 + lambda (V(OUTk) - 0.9 V)) s |
-| GATE | vg s behind rg, so it is held at VSS while s is 0 |
+| TRIM0 to TRIM5 | trim code, TRIM0 the least significant, which sets the gain g |
+| TEST_EN | test mode; low returns the select to NONE and leaves PAD open |
+| STROBE | each rising edge steps the select |
+| OUT0 to OUT7 | sinks of I_k g (1 + lambda (V(OUTk) - 0.9 V)) s, open while selected |
+| GATE | vg d behind rg, so it is held at VSS while d is 0 |
+| PAD | the selected output's sink, or GATE through r_pad, or open |
 
-The enable state s runs from 0 to 1. An internal count of enabled time rises at 1 V per microsecond while EN is high and is cleared with a 1 ns time constant while EN is low. Once the count passes t_dead, a tanh step of 5 ns width releases s, which then rises with tau_on. When EN falls, s falls with tau_off. The model holds no timer or delay, only ddt and tanh, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong.
+The outputs follow the enable state s and the gate line its own state d, both running from 0 to 1. An internal count of enabled time rises at 1 V per microsecond while EN is high, levelling off towards 1 ms so that a netlist that starts with EN high has an operating point, and is cleared with a 1 ns time constant while EN is low. Once the count passes t_dead, a tanh step of 5 ns width releases s, which then rises with tau_on. Once it passes t_gate, d is released in the same way and rises with tau_gate, because the amplifier holds GATE low for a while after enable and the PA starts later than the outputs. When EN falls, both fall with tau_off. A sink also stops as its pin reaches VSS, by a factor tanh(V / 50 mV), so a pin or PAD left on a capacitor comes to rest there.
+
+The trim gain g is 1 at code 32 and linear in the code on each side of 32, reaching gain_low at code 0 and gain_high at code 63, as the DAC's trim fingers add to the base leg. The gate voltage and the five timing parameters are fitted at codes 0, 32 and 63 (vg_low, vg and vg_high, t_dead_low, t_dead and t_dead_high, and so on), and at any code the model takes the quadratic in g through the three values. The PA current therefore follows the gain, and the start-up, which is slower at low codes, follows the code.
+
+In test mode the select steps as bias_seq does. From NONE after TEST_EN rises, each rising edge of STROBE steps it to OUT0 ... OUT7, GATE and back to OUT0. No branch is selected while STROBE is high, and the new one is selected as STROBE falls. A selected output's sink moves from its pin to PAD, and a selected GATE is joined to PAD through r_pad. r_pad is 1 kOhm and not fitted, since PAD reads GATE at zero pad current whatever its value. TEST_EN low returns the select to NONE and leaves PAD open (1 pS to VSS).
+
+The select is held on three internal nodes whose voltages are state numbers: 0 for NONE, 1 to 8 for OUT0 to OUT7 and 9 for GATE. Two of them form a rising-edge register, in which the first takes the next state while STROBE is low and the second takes the first while STROBE is high. The third copies the second while STROBE is low, and a branch is selected while the second and third agree on it. A node that holds is pulled to the nearest whole number, so the state does not drift. The model holds no timer, delay or event, only ddt and tanh, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong.
+
+The model leaves out the supply current, the outputs' compliance other than the stop at VSS, the reset of about 0.1 us after TEST_EN rises, the small error of the test path, mismatch other than the fitted I_k, and the state that the transistors keep through a short power-down (see Agreement).
 
 ### Fit
 
-The model bench (benches/model_bench.py, one command bench) takes every parameter from block runs at the corner being judged. The block is bias_top without its test multiplexer, taken from cells/bias_top.spice, with bias_core and bias_mirror from their extracted layouts. Its array outputs are held through 1 kOhm with 1 pF on each pin, and GATE drives the PA through 5 kOhm as in benches/loads/pa.spice. One transient of 31.5 us gives every parameter:
+The model bench (model/model_bench.py, one command bench) takes every parameter from block runs at the corner being judged. The block is bias_analog without its test multiplexer, taken from cells/bias_top.spice with the replica's gate and source joined to GATE and VSS as bias_top joins them, and with the drawn blocks from their extracted layouts. Its array outputs are held through 1 kOhm with 1 pF on each pin, GATE drives the PA through 5 kOhm as in the standard loads, and the trim pins are driven through 1 kOhm. One transient of 34.6 us gives every parameter:
 
 | Step | Time | Gives |
 |---|---|---|
-| enable after 10 us of power-down | 10 us | t_dead, tau_on (with the model's own runs, below) |
-| outputs held at 0.9 V, 0.5 V and 1.4 V | 18 to 26 us | I_k at 0.9 V and lambda, by a least-squares line per output |
-| gate line loaded by a 1 MOhm probe stepped from 0.7 V to 1.7 V | 27 to 30 us | vg at zero load and rg |
-| power-down | 30 us | tau_off |
+| enable for 1 us, then 5 us of power-down | 1 to 7 us | the history that every measured enable and burst follows |
+| enable at code 32 | 7 us | t_dead, tau_on, t_gate and tau_gate (with the model's own runs, below) |
+| outputs held at 0.9 V, 0.5 V and 1.4 V | 10 to 14.5 us | I_k at 0.9 V and lambda, by a least-squares line per output |
+| a 1 MOhm probe from 1.7 V on the gate line through a relay, outputs at 0.5 V | 10.5 to 12.5 us | vg and rg, from GATE with and without the probe |
+| power-down | 16.5 us | tau_off |
+| enable at code 0 after 5 us of power-down, then power-down | 21.5 to 25 us | gain_low (the mean ratio of the eight outputs to code 32), vg_low and the timing at code 0 |
+| the same at code 63 | 30 to 33.5 us | gain_high, vg_high and the timing at code 63 |
 
-The enable timing is fitted on charge. Over the first 2 us after EN rises, each output lacks I (t_dead + tau_on) of charge in the model. The PA lacks more, because GATE must pass the PA's threshold before the PA conducts, and this extra deficit grows with tau_on. The fit therefore runs the model through the same deck, with the same loads and PA, and moves t_dead and tau_on until the model's deficits of the outputs and of the PA both equal the block's within 0.5 ns. tau_off is moved in the same way until the model's fall charge equals the block's. This takes two or three model runs of a fraction of a second each.
+Each hold is read over the last 0.5 us of 2 us, and each static value from 3 to 3.5 us after its enable. The code changes halfway through each power-down. The probe is off the gate line outside its own step, so the gate voltage at every code is read unloaded.
+
+The enable timing is fitted on charge and on rise time. Over the first 2 us after EN rises, the outputs lack a charge of I (t_dead + tau_on) in the model, and their rise from a tenth to nine tenths of final takes 2.2 tau_on. The PA's deficit and rise set t_gate and tau_gate in the same way, through the PA's own threshold. The fit therefore runs the model through the same deck, with the same loads and PA, scales each tau by the ratio of the block's rise to the model's and moves each dead time by the deficit still missing, at the three codes side by side, until every deficit and rise equals the block's within 0.5 ns. tau_off is moved in the same way until the model's fall charge equals the block's. This takes three model runs of about a second each.
 
 ### Agreement
 
-The model and the whole circuit (every block on transistors, the selects held low, the standard loads and the PA) then run through the same enable pattern: 19 us enabled, where the static currents are averaged over the last microsecond, then a 2 us burst and a 5 us burst, each after 10 us of power-down. A burst's charge runs from its rising edge to 0.2 us after its falling edge. iout_err_pct is the worst static difference over the eight outputs and the PA current, and burst_err_pct is the worst charge difference over OUT0 and the PA in both bursts, each relative to the transistors.
+The model and the whole circuit (every block on transistors, the selects held low, the standard loads and the PA) then run through the same pattern: an enable of 1 us, then at codes 32, 0 and 63 in turn a 2 us and a 5 us burst, each after 5 us of power-down, with the code changed halfway through the power-down before each code's first burst. The static currents are averaged over the last microsecond of each 5 us burst, and a burst's charge runs from its rising edge to 0.2 us after its falling edge. At each code, iout_err_pct is the worst static difference over the eight outputs and the PA current, and burst_err_pct is the worst charge difference over OUT0 and the PA in both bursts, each relative to the transistors. The bench prints both at each code (iout_err_pct_code0 and so on) and the worst of the three codes under the rows' own names.
 
-These figures come from the model bench of the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md), with the extracted core and array at trim code 32.
+The bench then runs the model alone in test mode at code 32, with the testmode bench's tester on PAD. It reads every branch in normal mode, raises TEST_EN, strobes eleven times 1 us apart (OUT0 to OUT7, GATE, OUT0 and OUT1), pulses TEST_EN low for 1 us and strobes once more, and reads 14 times in all. A read is wrong when PAD or any output pin is more than 1% from what the expected branch gives: the branch's normal current at PAD and none on its own pin, GATE's normal voltage at PAD, the normal current on every other pin, and no current at PAD while nothing is selected. The project row model_testmode holds the count of wrong reads (testmode_wrong) at 0.
 
-| Corner | t_dead | tau_on | tau_off | I_k | lambda | vg | rg | iout_err_pct | burst_err_pct |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.273 us | 0.140 us | 2.82 ns | 10.02 uA | 0.18 %/V | 0.688 V | 11.1 kOhm | 0.016% | 0.73% |
-| ss_cold | 0.294 us | 0.165 us | 3.19 ns | 7.24 uA | 0.25 %/V | 0.754 V | 14.1 kOhm | 0.14% | 1.35% |
-| ss_hot | 0.646 us | 0.136 us | 3.02 ns | 14.88 uA | 0.31 %/V | 0.708 V | 9.8 kOhm | 0.075% | 1.27% |
-| ff_hot | 0.278 us | 0.139 us | 2.38 ns | 15.13 uA | 0.31 %/V | 0.627 V | 9.2 kOhm | 0.074% | 0.10% |
+These figures come from scratch runs of the model bench on 2026-12-20 (`signoff sim signoff/bias.toml model --corner tt` and `--corner ss_cold`) with bias_core, bias_mirror, bias_replica and bias_amp from their extracted layouts, not from a sign-off record.
 
-| Corner | OUT0, 2 us burst, transistors / model | OUT0, 5 us burst | PA, 2 us burst | PA, 5 us burst |
-|---|---|---|---|---|
-| tt | 15.99 / 15.89 pC | 46.03 / 45.95 pC | 1.324 / 1.315 nC | 4.387 / 4.379 nC |
-| ss_cold | 11.25 / 11.17 pC | 32.97 / 32.88 pC | 0.856 / 0.844 nC | 3.067 / 3.052 nC |
-| ss_hot | 18.16 / 18.13 pC | 62.84 / 62.78 pC | 1.487 / 1.468 nC | 6.049 / 6.030 nC |
-| ff_hot | 23.93 / 23.94 pC | 69.33 / 69.33 pC | 2.081 / 2.079 nC | 6.724 / 6.724 nC |
+| Corner | Code | Gain | vg | t_dead | tau_on | t_gate | tau_gate | tau_off |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.6824 | 0.6655 V | 0.350 us | 0.084 us | 0.744 us | 0.056 us | 3.61 ns |
+| tt | 32 | 1 | 0.6877 V | 0.304 us | 0.098 us | 0.707 us | 0.047 us | 2.99 ns |
+| tt | 63 | 1.3079 | 0.7044 V | 0.280 us | 0.106 us | 0.687 us | 0.046 us | 2.56 ns |
+| ss_cold | 0 | 0.6467 | 0.7326 V | 0.414 us | 0.081 us | 1.209 us | 0.078 us | 4.03 ns |
+| ss_cold | 32 | 1 | 0.7538 V | 0.331 us | 0.114 us | 1.063 us | 0.046 us | 3.36 ns |
+| ss_cold | 63 | 1.3425 | 0.7693 V | 0.298 us | 0.130 us | 1.004 us | 0.034 us | 3.04 ns |
 
-One corner of the bench took about 30 s of one core on the circuit before the trim; with the trimmed, extracted core it takes several minutes when the whole sign-off shares the machine.
+I_k is 10.018 uA at tt and 7.238 uA at ss_cold, lambda 0.18 and 0.25 %/V, and rg 11.08 and 14.08 kOhm.
 
-The model clears its count of enabled time within a few nanoseconds of power-down, so it starts every burst as after a long power-down. The transistors keep some of their state through a short gap. On the circuit before the trim (sign-off run of 2026-12-20), in the enable bench, after the 0.2 us gap, the outputs lack 0.025 to 0.13 us less charge than after 10 us of power-down, and the PA 0.03 to 0.15 us less (least at ff_hot, most at ss_hot). A burst that follows a gap of a fraction of a microsecond therefore carries up to about 0.15 us times its static current more on transistors than on the model.
+| Corner | Code | iout_err_pct | burst_err_pct | OUT0, 2 us burst, transistors / model | OUT0, 5 us burst | PA, 2 us burst | PA, 5 us burst |
+|---|---|---|---|---|---|---|---|
+| tt | 32 | 0.013% | 0.66% | 16.01 / 16.01 pC | 46.07 / 46.06 pC | 1.175 / 1.167 nC | 4.239 / 4.231 nC |
+| tt | 0 | 0.012% | 0.66% | 10.72 / 10.72 pC | 31.23 / 31.23 pC | 0.752 / 0.747 nC | 2.833 / 2.827 nC |
+| tt | 63 | 0.013% | 0.62% | 21.13 / 21.14 pC | 60.45 / 60.44 pC | 1.575 / 1.565 nC | 5.603 / 5.592 nC |
+| ss_cold | 32 | 0.014% | 1.00% | 11.23 / 11.27 pC | 32.98 / 32.98 pC | 0.579 / 0.573 nC | 2.793 / 2.784 nC |
+| ss_cold | 0 | 0.024% | 2.45% | 7.06 / 7.05 pC | 21.09 / 21.09 pC | 0.252 / 0.246 nC | 1.673 / 1.669 nC |
+| ss_cold | 63 | 0.012% | 2.07% | 15.34 / 15.28 pC | 44.48 / 44.43 pC | 0.890 / 0.871 nC | 3.873 / 3.855 nC |
+
+At every code and corner the worst burst figure is the PA's 2 us burst, whose charge comes mostly from its last few hundred ns once the PA has started, so that a few ns of start-up weigh most there. The test mode gave no wrong read at either corner, the worst being the GATE read (0.0008% at tt, 0.0039% at ss_cold), taken while PAD still settles through rg, r_pad and 20 pF.
+
+One corner of the bench took 160 to 210 s of one core at tt and at ss_cold as the load of the machine varied, of which the block run took 55 to 87 s, the whole circuit 99 to 120 s and the model's own runs a few seconds.
+
+The model clears its count of enabled time within a few nanoseconds of power-down, so it starts every burst as after a long power-down. The transistors keep some of their state through a power-down. In a scratch run at tt on 2026-12-20 (extracted core and mirror, code 32, with the amplifier of the sign-off run 2026-12-20-trim), OUT0's 2 us burst carried 0.38% more charge after 2 us of power-down than after 10 us, 0.13% more after 5 us and 0.14% less after 20 us, and a first enable straight from the operating point 0.63% less; the PA's charge moved by less than half as much. The bench therefore gives every measured enable and burst the same history, an earlier enable and 5 us of power-down. On the circuit before the trim (sign-off run of 2026-12-20), in the enable bench, after the 0.2 us gap, the outputs lack 0.025 to 0.13 us less charge than after 10 us of power-down, and the PA 0.03 to 0.15 us less (least at ff_hot, most at ss_hot). A burst that follows a gap of a fraction of a microsecond therefore carries up to about 0.15 us times its static current more on transistors than on the model.
 
 ### Long record
 
-`make long-record` fits the model at tt with the model bench, then runs the model alone through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (benches/long_record.py). It writes runs/DATE-long-record.md and is not part of CI. The record of 2026-12-20 (runs/2026-12-20-long-record.md), made on the circuit before the trim, covers 35.7 ms and ran in 17 s with no failure. Each output carried 6.4 to 196.9 pC a burst and the PA 0.51 to 19.9 nC. The worst deviation from the static current times the burst length is -36.7% for the outputs and -50.8% for the PA, both on the shortest burst (1.009 us), because they start after the dead time and tau_on. Every burst's output charge follows the model's equations within 0.11%, so no burst carries state over from the one before.
+`make long-record` fits the model with the model bench at LONG_CORNER (ss_cold unless given), then runs the model alone at the static trim code LONG_CODE (51 unless given) through 1000 packet bursts of 1 to 20 us with gaps of 0.2 to 50 us, drawn with a fixed seed (model/long_record.py). Its static currents come from a short run of the model at the same code. It writes runs/RECORD-long-record.md and is not part of CI. Code 51 is the code that the trim bench's production search finds at 1.8 V and 27 C for the ss process with high res and cap (datasheet, Trim), so the default record is a trimmed part run at ss_cold's 1.62 V and -40 C, at a code between those that the model is fitted at.
+
+The record runs/2026-12-20-trim-long-record.md was fitted at ss_cold in the same state of the layouts as the scratch runs above. It covers 35.7 ms and ran in 33 s with no failure. At code 51 the model's gain is 1.210 and each output carries 8.757 uA, where the trim bench of the sign-off run 2026-12-20-trim held OUT0 at 8.756 uA at that code and condition on transistors. Each output carried 5.1 to 171.2 pC a burst and the PA up to 16.9 nC. The worst deviation from the static current times the burst length is -42.4% for the outputs, on the shortest burst (1.009 us), whose PA carries nothing because the burst ends before t_gate (1.018 us at code 51). Every burst's output charge follows the model's equations within 0.045%, so no burst carries state over from the one before.
+
+The record of 2026-12-20 (runs/2026-12-20-long-record.md) was made at tt and code 32 on the circuit before the trim.
 
 ## Layout
 
-bias_core and bias_mirror are drawn as hard macros by layout/bias_core.py and layout/bias_mirror.py, straight from the kit's layers with the klayout module of PYTHON_EXE and the device helpers of layout/devices.py. `make layout` writes build/gds/, and `make pictures` renders doc/bias_core.png and doc/bias_mirror.png from it. `signoff run signoff/core.toml` checks both macros: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, capacitance extraction, and one block bench for each macro on its extracted netlist.
+bias_core, bias_mirror, bias_replica and bias_amp are drawn as hard macros by layout/bias_core.py, layout/bias_mirror.py, layout/bias_replica.py and layout/bias_amp.py, straight from the kit's layers with the klayout module of PYTHON_EXE and the device helpers of layout/devices.py. `make layout` writes build/gds/, and `make pictures` renders doc/bias_core.png, doc/bias_mirror.png, doc/bias_replica.png and doc/bias_amp.png from it. `signoff run signoff/core.toml` checks the four macros: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, capacitance extraction, and one block bench for each macro on its extracted netlist.
 
 | Cell | Size | Area |
 |---|---|---|
 | bias_core | 154.4 x 227.8 um | 35,173 um² |
 | bias_mirror | 112.7 x 21.9 um | 2,471 um² |
+| bias_replica | 28.8 x 37.4 um | 1,078 um² |
+| bias_amp | 93.1 x 91.4 um | 8,516 um² |
 
 In bias_core, M1 is the centre of a 3 x 3 common centroid of unit devices with the eight M2 units around it, inside a ring of shorted dummy units. The six segments of R stand side by side between two shorted dummy segments. xp1, xp2 and the legs are 43 unit fingers of 18/5 in two rows of 22 and 21 with a dummy finger at each row end, the lower row set half a finger off the upper so that both share one middle. xp1, xp2 and xla have their centroids at that middle, xlc, xld and xpb within 2.7 um of it (odd counts and a lone pair). The 82 trim fingers of 1.5/4.5 take four rows of their own in the same n-well, above the legs, with a dummy at each row end. Every segment has one pair in each row, placed so that the four offsets cancel, and the smaller bits sit near the middle. The steering switches, the trim logic and the dump diode are above the trim rows. The cascodes xnc1 and xnc2 sit side by side above the array. The other devices are placed by function in three nfet rows and one pfet row, each with a routing channel of one met2 track per net above it, and met3 risers join the channels. vbp, vbn, vcn and IARR run on metal 1 um wide.
 
 In bias_mirror, the two diode units sit at the centre of one row of equal units with ISNK's unit between them and four outputs on each side, a shorted dummy at each end, and the cascodes in a second row in the same order.
 
+In bias_replica, the two PA fingers share their drain strip and stand upright, with the gates along y and the gate bar below, which is the orientation your PA must have. A shorted dummy finger stands on each side on a diffusion of its own, because the fingers' source (SOURCE) is kept apart from VSS inside the cell. Above them, R_S stands between the two R_REF units in one row of five equal res_high_po segments with a shorted dummy at each end, and a substrate ring surrounds the cell.
+
+In bias_amp, the input pair stands in two rows of six fingers, ABBAAB under BAABBA, each ending on a drain strip, so that both devices have one centroid. Every pair gate is contacted above its own finger, and each row has a shorted dummy finger on a diffusion of its own at both ends. The fold sources take two rows of the same pattern and the mirror one row ABBA, each between dummies, while the pfet and nfet cascode pairs, one finger a device, stand side by side between dummies. The four MIM capacitors stand in a column on one VSS bottom plate beside the rows, with the kick resistors (four 25 um segments each) under the compensation capacitor, and a tap strip under every row keeps each diffusion within 15 um of a tap.
+
 The block bench benches/core_block.sp enables bias_core after 3 us of power-down, feeds IARR and ICAS into bias_mirror with the standard output loads and loads IAMP with a diode-connected nfet. It prints IARR averaged over the last microsecond of 20 us as iarr_ua.
 
 The block bench benches/mirror_block.sp feeds the extracted mirror with 20 uA into IARR and 5 uA into ICAS and prints the worst output against half the IARR current. Both rows come from the sign-off run 2026-12-20-trim (runs/2026-12-20-trim-signoff.md).
+
+The block bench benches/replica_block.sp drives the extracted replica's gate through 5 kOhm at the dc bench's gate voltage for the corner, draws ISNK from REFN and meters SOURCE. It prints R_S against half of R_REF from the two drops and the two currents, and the current of 100 bench PA fingers at the replica's gate and drain voltage against 50 times the replica current. That ratio reads +0.054% at tt, +0.019% at ss_cold and +0.124% at ff_hot, and at tt all of it is the fingers' substrate current, which the source meter misses. The replica's row holds the resistor ratio to ±0.5%, because LVS passes sizes that agree within 1%. R_S drawn 0.2 um short, for example, passes LVS and reads -0.75% on this bench. Its figures come from scratch `signoff sim` runs of 2026-12-20, not from a sign-off record.
+
+The block bench benches/amp_block.sp closes the loop of the extracted amplifier on a bench replica (two PA fingers, R_S and two R_REF units) with the standard PA on GATE through 5 kOhm, draws the corner's ISNK from REFN and feeds half of it into IAMP, and prints V(SENSE) - V(REFN) over the last microsecond of 10 us as offset_mv. Its row holds the offset within ±0.3 mV, which keeps the replica current within 0.9% of twice ISNK at ss_cold, where R_REF's drop is smallest (34.7 mV). On the schematic the same bench reads +0.47 mV with one fold source drawn 1% wide, which LVS passes. Its figures come from scratch `signoff sim` runs of 2026-12-20.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | IARR, extracted core into the mirror | 8 to 50 uA | 20.03 uA | 14.47 uA | 30.27 uA |
 | worst output against half of IARR, extracted mirror | at most 0.08% | 0.026% | 0.021% | 0.038% |
+| R_S against half of R_REF, extracted replica | within ±0.5% | -0.00001% | 0.0006% | 0.0002% |
+| V(SENSE) - V(REFN), extracted amplifier in the loop | within ±0.3 mV | +0.005 mV | +0.008 mV | +0.007 mV |
 
 ![bias_core layout](doc/bias_core.png)
 
 ![bias_mirror layout](doc/bias_mirror.png)
+
+![bias_replica layout](doc/bias_replica.png)
+
+![bias_amp layout](doc/bias_amp.png)

@@ -173,16 +173,20 @@ The limit on OUT0 is the 1% of the trim rows, and those on OUT1 to OUT7 are the 
 
 ## Model
 
-model/bias_gen.va is compiled by `make model` (OpenVAF) into build/model/bias_gen.osdi, which ngspice loads with `pre_osdi`. Its pins are `VDD VSS EN OUT0 ... OUT7 GATE`, and an ngspice instance name must begin with N. Each output sinks I_k (1 + lambda (V - 0.9 V)) s, and GATE is vg s behind rg, where the enable state s rises after t_dead with tau_on and falls with tau_off. The model bench of the sign-off run fitted these values from block runs (extracted) at each corner:
+model/bias_gen.va is compiled by `make model` (OpenVAF) into build/model/bias_gen.osdi, which ngspice loads with `pre_osdi`. Its pins are those of bias_macro in the same order (see Pins), so you can put an instance of it in the macro's place. In ngspice the instance name must begin with N.
 
-| Corner | I_k | lambda | vg | rg | t_dead | tau_on | tau_off |
+Each output sinks I_k g (1 + lambda (V - 0.9 V)) s, where g is the trim gain and the enable state s rises after t_dead with tau_on. GATE is vg d behind rg, where the gate line's own state d rises after t_gate with tau_gate, since the macro holds GATE low for a while after enable and the PA starts after the outputs. Both states fall with tau_off when EN falls. The gain is 1 at code 32 and linear in the code on each side, reaching gain_low at code 0 and gain_high at code 63. vg and the timing are fitted at codes 0, 32 and 63, and between those codes the model follows the quadratic in g through the three values, so the PA current and the start-up follow the trim as on the macro.
+
+In test mode the model steps its select on each rising edge of STROBE, from NONE through OUT0 ... OUT7 and GATE and back to OUT0, with nothing selected while STROBE is high. The selected output's current leaves its pin for PAD, a selected GATE is joined to PAD through 1 kOhm, and PAD is open while TEST_EN is low or nothing is selected. The model draws no supply current, has no compliance limit other than a stop at VSS, and leaves out the reset of about 0.1 us after TEST_EN rises. It also starts every burst as after a long power-down. On the circuit before the trim (sign-off run of 2026-12-20) the macro started up to 0.15 us sooner after a power-down of a fraction of a microsecond, so the model undercounts such a burst by about that time its static current.
+
+Scratch runs of the model bench on 2026-12-20, with bias_core, bias_mirror, bias_replica and bias_amp extracted, fitted these values. They are not from a sign-off record.
+
+| Corner | I_k | lambda | rg | g at codes 0 and 63 | vg at codes 0, 32 and 63 | t_dead, code 32 | t_gate, code 32 |
 |---|---|---|---|---|---|---|---|
-| tt | 10.018 uA | 0.18 %/V | 0.688 V | 11.1 kOhm | 0.273 us | 0.140 us | 2.82 ns |
-| ss_cold | 7.238 uA | 0.25 %/V | 0.754 V | 14.1 kOhm | 0.294 us | 0.165 us | 3.19 ns |
-| ss_hot | 14.882 uA | 0.31 %/V | 0.708 V | 9.8 kOhm | 0.646 us | 0.136 us | 3.02 ns |
-| ff_hot | 15.129 uA | 0.31 %/V | 0.627 V | 9.2 kOhm | 0.278 us | 0.139 us | 2.38 ns |
+| tt | 10.018 uA | 0.18 %/V | 11.08 kOhm | 0.682, 1.308 | 0.666, 0.688, 0.704 V | 0.304 us | 0.707 us |
+| ss_cold | 7.238 uA | 0.25 %/V | 14.08 kOhm | 0.647, 1.343 | 0.733, 0.754, 0.769 V | 0.331 us | 1.063 us |
 
-The model has no trim pins yet: its parameters are those of code 32, and a model of a trimmed part needs I_k fitted at that code. The model starts every burst as if after a long power-down. On the circuit before the trim (sign-off run of 2026-12-20) the transistors started up to 0.15 us sooner after a power-down of a fraction of a microsecond, so the model undercounts such a burst by about that time its static current; this was not measured again on the trimmed core. The long record of that run (`make long-record`, runs/2026-12-20-long-record.md) runs the model through 1000 bursts.
+In the same runs, at each of codes 0, 32 and 63, the model and the macro agree within 0.024% on the static output and PA currents and within 2.45% on the charge of OUT0 and of the PA over a 2 us and a 5 us burst (the worst at ss_cold and code 0, on the PA's 2 us burst). The model's test mode read every branch at PAD within 0.004% of its normal value. The long record at code 51 (`make long-record`, runs/2026-12-20-trim-long-record.md) runs the model at ss_cold through 1000 bursts, and its outputs carry 8.757 uA at that code, where the trim bench of the sign-off run 2026-12-20-trim held OUT0 at 8.756 uA on the macro (extracted, 1.62 V, -40 C).
 
 ## Layout
 
