@@ -24,7 +24,8 @@ start=$(date +%s)
 # run the stock flow from a clean folder
 echo "== flow in $work"
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# Drop a calling make's job server, whose parallel jobs break the flow's order of steps.
+env -u MAKEFLAGS -u MFLAGS make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow failed, see $work/flow.log" >&2; exit 1; }
 echo "flow done in $(( $(date +%s) - start )) s"
 
