@@ -73,27 +73,39 @@ wrdata {device['table']} {saved}
 """
 
 
-def run(folder, name, deck, table, stop):
-    """Run one deck with ngspice in folder and read its waveform table."""
+def start(folder, name, deck, table):
+    """Start one deck with ngspice in folder, in the background."""
     (folder / f"{name}.sp").write_text(deck)
     (folder / table).unlink(missing_ok=True)
-    began = time.monotonic()
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    print(f"ran {name}.sp in {time.monotonic() - began:.1f} s")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice stopped with code {result.returncode} on {name}.sp, see {name}.log")
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return {"process": process, "log": log, "folder": folder, "name": name, "table": table, "began": time.monotonic()}
+
+
+def finish(started, stop):
+    """Wait for a started deck and read its waveform table."""
+    folder, name = started["folder"], started["name"]
+    code = started["process"].wait()
+    started["log"].close()
+    print(f"ran {name}.sp in {time.monotonic() - started['began']:.1f} s")
+    if code != 0:
+        raise SimulationError(f"ngspice stopped with code {code} on {name}.sp, see {name}.log")
     errors = [line.strip() for line in (folder / f"{name}.log").read_text().splitlines() if "error" in line.lower()]
     if errors:
         raise SimulationError(f"{name}.sp: {errors[0]}")
     try:
-        waveforms = read_table(folder / table)
+        waveforms = read_table(folder / started["table"])
     except MeasureError as problem:
         raise SimulationError(f"{name}.sp: {problem}") from None
     last = waveforms[next(iter(waveforms))][-1]
     if last < stop * (1 - 1e-9):
         raise SimulationError(f"{name}.sp stopped at {last:g} s of {stop:g} s, see {name}.log")
     return waveforms
+
+
+def run(folder, name, deck, table, stop):
+    """Run one deck with ngspice in folder and read its waveform table."""
+    return finish(start(folder, name, deck, table), stop)
 
 
 def column(table, name):

@@ -34,22 +34,22 @@ iprobe 0 gate_replica dc 0 ac {probe_amps}
 .nodeset v(xdut.run)={vdd} v(xdut.run_b)=0
 .nodeset v(xdut.xcore.vbn)=0.73 v(xdut.xcore.vcn)=0.96 v(xdut.xcore.fb)={vdd} v(xdut.xcore.dump)=0.715
 
-* take the operating point by Newton alone, with up to 500 iterations
-* Gmin stepping, source stepping and the transient fallback would each hide an
-* operating point that the nodesets no longer reach, so they are switched off
-* here and before each analysis below, and a failed op stops ngspice with an
-* error, so that no phase margin is printed.
-.option itl1=500 gminsteps=0 srcsteps=0
+* take the operating point from the nodesets by Newton, then by gmin and source stepping
+* The transient op is switched off here and before each analysis below, since it
+* would settle wherever a transient from zero leads, and a failed op stops
+* ngspice with an error, so that no phase margin is printed.
+.option itl1=500
 
 .control
 set strict_errorhandling
-optran 1 0 0 0 1u 0
-save v(gate) v(gate_replica) i(vprobe) i(vipa)
+optran 1 1 1 0 0 0
+save v(gate) v(gate_replica) v(xdut.sense) v(xdut.refn) i(vprobe) i(vipa)
 
 * show the operating point that the loop is linearised at
 op
 let op_ipa_ma = i(vipa)*1e3
-print op_ipa_ma
+let op_offset_mv = 1e3*(v(xdut.sense) - v(xdut.refn))
+print op_ipa_ma op_offset_mv
 
 * voltage injection
 ac dec 20 10 10g
@@ -59,7 +59,7 @@ let voltage_ratio = -v(gate)/v(gate_replica)
 alterparam probe_volts=0
 alterparam probe_amps=1
 reset
-optran 1 0 0 0 1u 0
+optran 1 1 1 0 0 0
 ac dec 20 10 10g
 let amp_side = -i(vprobe)
 let current_ratio = -amp_side/(amp_side + 1)
@@ -77,10 +77,11 @@ let pm_deg = 180 + phase_at_unity
 print dc_gain_db
 print ugf_mhz
 
-* a loop linearised away from its working point has no margin to report
-if op1.op_ipa_ma > 0.1
+* A loop linearised away from its working point has no margin to report. In
+* regulation the PA conducts and SENSE sits within a few tenths of a mV of REFN.
+if op1.op_ipa_ma > 0.1 & abs(op1.op_offset_mv) < 1
   print pm_deg
 else
-  echo "loop.sp: the PA carries $&op1.op_ipa_ma mA at the operating point, so no phase margin is given"
+  echo "loop.sp: at the operating point the PA carries $&op1.op_ipa_ma mA and SENSE sits $&op1.op_offset_mv mV from REFN, so no phase margin is given"
 end
 .endc

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model_fit as fit  # noqa: E402
-from command_bench import SPICEINIT, SimulationError, control, run, settings, subcircuit  # noqa: E402
+from command_bench import SPICEINIT, SimulationError, control, finish, run, settings, start, subcircuit  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 OSDI = Path("build/model/bias_gen.osdi")
@@ -241,6 +241,7 @@ def compare(behaviour, transistors):
 
 def main():
     began = time.monotonic()
+    whole_run = None
     try:
         found = settings()
         folder = found["folder"]
@@ -255,6 +256,14 @@ def main():
         (folder / "bias_top.spice").write_text("\n".join(top + analog) + "\n")
         (folder / "model_block.spice").write_text("\n".join(block_subcircuit(analog)) + "\n")
         netlist = f".include {found['netlist']}"
+
+        # Start the whole circuit through the bursts at each code, which needs no fit,
+        # so that it runs beside the block runs and the fit.
+        whole = {"include": f"{netlist}\n.include {folder / 'bias_top.spice'}",
+                 "extra": "\n".join(f".include {Path.cwd() / LOADS / load}" for load in ("selects.spice", "pad.spice")),
+                 "instance": f"xdut vdd 0 en {TRIM_PINS} {SELECT_PINS} {{pins}} gate pad bias_top",
+                 "control": "", "table": "whole.txt"}
+        whole_run = start(folder, "whole", burst_deck(found, whole, "Bias generator bursts on transistors"), "whole.txt")
 
         # fit the model from the block runs
         blocks = {"include": f"{netlist}\n.include {folder / 'model_block.spice'}", "extra": "",
@@ -286,13 +295,7 @@ def main():
         (folder / "fit.json").write_text(json.dumps({"corner": found["corner"], "header": str(found["header"]),
                                                      "parameters": parameters}, indent=2) + "\n")
 
-        # run the whole circuit and the model through the same bursts at each code
-        whole = {"include": f"{netlist}\n.include {folder / 'bias_top.spice'}",
-                 "extra": "\n".join(f".include {Path.cwd() / LOADS / load}" for load in ("selects.spice", "pad.spice")),
-                 "instance": f"xdut vdd 0 en {TRIM_PINS} {SELECT_PINS} {{pins}} gate pad bias_top",
-                 "control": "", "table": "whole.txt"}
-        transistors = fit.burst_figures(run(folder, "whole", burst_deck(found, whole, "Bias generator bursts on transistors"),
-                                            "whole.txt", fit.BURST_STOP))
+        # run the model through the same bursts, and take the whole circuit's
         model = model_device(parameters, "model.txt")
         behaviour = fit.burst_figures(run(folder, "model", burst_deck(found, model, "Bias generator bursts on the model"),
                                           "model.txt", fit.BURST_STOP))
@@ -301,8 +304,11 @@ def main():
         table = run(folder, "test", test_deck(found, model_device(parameters, "test.txt"), "Bias generator model in test mode"),
                     "test.txt", fit.TEST_STOP)
         test_worst, test_wrong, reads = fit.testmode_reads(table, fit.test_reads())
+        transistors = fit.burst_figures(finish(whole_run, fit.BURST_STOP))
     except (MeasureError, SimulationError, OSError) as problem:
         print(f"model_bench.py failed: {problem}")
+        if whole_run:
+            whole_run["process"].kill()
         return 1
 
     compare(behaviour, transistors)

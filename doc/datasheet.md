@@ -148,16 +148,16 @@ Over the whole supply and temperature range the worst figures are those of the t
 
 Test at 1.8 V and 27 C with the standard loads: each OUT pin held at 0.9 V and GATE on the PA through 5 kOhm, or on a load of the same gate capacitance.
 
-1. With VDD up, TEST_EN low and TRIM5 to TRIM0 at code 32, raise EN and wait 10 us.
+1. With VDD up, TEST_EN low and TRIM5 to TRIM0 at code 32, raise EN and wait 5 us.
 2. Read each OUTk's current at its pin and GATE's voltage in normal mode.
 3. Raise TEST_EN and wait 5 us. Hold PAD at 0.9 V through the tester's source (the bench uses 1 kOhm).
-4. Strobe. OUT0 is now on PAD and its pin is open. Wait 1.5 us, then read the current into PAD at code 32.
+4. Strobe. OUT0 is now on PAD and its pin is open. Wait 1 us, then read the current into PAD at code 32.
 5. Search the code with OUT0 on PAD. From TRIM5 down to TRIM0, set the bit, wait 1 us and read PAD, and keep the bit while the current is at most 10 uA. This gives the largest code at or below 10 uA. Read the next code up as well and keep whichever of the two is nearer to 10 uA.
 6. Program that code into the trim storage that drives TRIM5 to TRIM0, and read PAD again. It must be within 1% of 10 uA.
 7. Read GATE's voltage in normal mode again through its pin, since it moves with the code.
 8. Strobe for each of OUT1 to OUT7 in turn and read each the same way as OUT0.
 9. Before the next strobe, force PAD to the GATE voltage read in step 7. Strobe (GATE is now on PAD), then release PAD to zero current within 1 us of the strobe.
-10. Wait 8 us and read PAD's voltage. The next strobe returns to OUT0.
+10. Wait 3 us and read PAD's voltage. The next strobe returns to OUT0.
 11. Drop TEST_EN to end test mode.
 
 The trim bench replays the search of step 5 on a sweep of every code (see Trim). The force in step 9 matters. If PAD still held 0.9 V when GATE is selected, the 20 pF would drag the gate line up, and the PA would carry several mA until the amplifier had drained the pad.
