@@ -84,18 +84,26 @@ pytest: deps
 signoff: model seq
 	signoff run $(CONFIG)
 
-# The check that CI runs: the tests and the builds side by side, then the four
+# The check that CI runs: the tests, the layout and the model, then the four
 # sign-off runs side by side, each to its own verdict in build/signoff/NAME,
-# with the open items printed last. The whole circuit takes every core, since
-# its planted faults share them out at the end; the other three are short and
-# take one core each. Each line of output is prefixed with its configuration.
+# with the open items printed last. The sequencer's flow runs from the start
+# beside them, and the whole circuit waits only for it, since its rebuilt check
+# reads the flow's netlists. The whole circuit takes every core, since its
+# planted faults share them out at the end; the other three are short and take
+# one core each. Each line of output is prefixed with its configuration.
 test:
-	@$(MAKE) --no-print-directory -j 4 pytest layout seq model
 	@mkdir -p build/test; rm -f build/test/*.status; \
-	{ signoff run $(CONFIG) -j $(CORES); echo $$? > build/test/bias.status; } 2>&1 | sed -u 's/^/[bias] /' & \
+	$(MAKE) --no-print-directory seq > build/test/seq.log 2>&1 & flow=$$!; \
+	$(MAKE) --no-print-directory -j 3 pytest layout model || { wait $$flow; exit 1; }; \
 	{ signoff run $(LAYOUT_CONFIG) -j 1; echo $$? > build/test/core.status; } 2>&1 | sed -u 's/^/[core] /' & \
 	{ signoff run $(SCHEMATIC_CONFIG) -j 1; echo $$? > build/test/schematic.status; } 2>&1 | sed -u 's/^/[schematic] /' & \
 	{ signoff run $(CROSSED_CONFIG) -j 1; echo $$? > build/test/crossed.status; } 2>&1 | sed -u 's/^/[crossed] /' & \
+	if wait $$flow; then \
+		sed 's/^/[seq] /' build/test/seq.log; \
+		{ signoff run $(CONFIG) -j $(CORES); echo $$? > build/test/bias.status; } 2>&1 | sed -u 's/^/[bias] /'; \
+	else \
+		sed 's/^/[seq] /' build/test/seq.log; echo "== make seq failed, so signoff/bias.toml was not run"; \
+	fi; \
 	wait; status=0; \
 	for name in bias core schematic crossed; do \
 		test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || { echo "== signoff run of signoff/$$name.toml did not exit with 0"; status=1; }; \

@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 import settle
-from command_bench import SPICEINIT, SimulationError, average, column, control, run, sample, settings, sink, subcircuit
+from command_bench import (SPICEINIT, SimulationError, average, column, control, finish, run, sample, settings, sink, start,
+                           subcircuit)
 from wrdata import MeasureError
 
 TOP = Path("cells/bias_top.spice")
@@ -386,7 +387,24 @@ def production(found, folder):
 
 
 def held(found, folder, code):
+    # The compliance steps need nothing from the held run, so they run beside it.
     began = time.monotonic()
+    stepped = start(folder, "compliance", compliance_deck(found, folder, code), "compliance.txt")
+    try:
+        held_figures(found, folder, code, began)
+
+        # read the output steps, which the compliance row reads at ss_cold
+        table = finish(stepped, COMPLIANCE_STOP)
+        deviation, number, level = compliance_deviation(table)
+        print(f"largest deviation on OUT{number} at {level:g} V")
+        print(f"held_dev_pct = {deviation:.4f}")
+        print(f"held runs took {time.monotonic() - began:.1f} s")
+    finally:
+        if stepped["process"].poll() is None:
+            stepped["process"].kill()
+
+
+def held_figures(found, folder, code, began):
     table = run(folder, "held", held_deck(found, folder, code), "held.txt", HELD_STOP)
 
     # settle the outputs and the PA, as the enable bench does, without the replica's meter
@@ -404,14 +422,6 @@ def held(found, folder, code):
     print(f"held_peak_pa_ratio = {peaks[0]['pa_ratio']:.4f}")
     print(f"held_ratio_err_pct = {ratio_error_pct(static['pa'], static['replica']):.4f}")
     print(f"held enable and operating point took {time.monotonic() - began:.1f} s")
-
-    # step the outputs, which the compliance row reads at ss_cold
-    began = time.monotonic()
-    table = run(folder, "compliance", compliance_deck(found, folder, code), "compliance.txt", COMPLIANCE_STOP)
-    deviation, number, level = compliance_deviation(table)
-    print(f"largest deviation on OUT{number} at {level:g} V")
-    print(f"held_dev_pct = {deviation:.4f}")
-    print(f"held compliance took {time.monotonic() - began:.1f} s")
 
 
 def main():

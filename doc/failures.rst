@@ -289,6 +289,49 @@ Held gate line after a longer kick
    and 1.78 us at the crossings (scratch runs on the schematic amplifier with
    the core and array extracted).
 
+Implant spacing in the drawn replica
+   The replica's fingers and its two dummies stood on three diffusions whose
+   n+ implants were 0.05 um apart, which KLayout's deck flags (nsdm.1). One
+   implant now covers the whole row.
+
+Replica current read on its source
+   The first sense-drop figure of the replica's block bench read 0.054% at
+   tt, exactly the PA ratio's error there. The fingers' substrate current,
+   5.4 nA each, leaves through the substrate and not through SOURCE, while
+   the bench's PA meter sees it. The bench now takes R_S's current from the
+   supply less ISNK.
+
+Latch-up spacing in the drawn amplifier
+   Magic's full rules (LU.2 and LU.3) flagged diffusion in the tall device
+   rows more than 15 um from a tap. A tap strip now runs under every row.
+
+Kick resistor chain
+   The kick resistors are four 25 um segments each, and the first drawing
+   joined the segments from the wrong end, which put EN_B into the middle of
+   the chain. LVS caught it, and the joins were mended.
+
+MIM top plate under a full metal 4 plate
+   With metal 4 over the whole top plate, Magic gave GATE about 124 fF to
+   VSS, about 84 aF per um2 of metal 4 over the plate. A metal 4 comb gives
+   79 fF. The top plate lies between metal 4 and the VSS bottom plate, so the
+   difference is read as an artefact of the extraction and not a design
+   change.
+
+Fold nodes coupled in the amplifier's channels
+   The fold1 and fold2 risers and tracks ran side by side, and extraction
+   gave 12.8 fF between them, which cost phase margin. The risers now stand
+   apart with a quiet track between the two in each channel, and the
+   coupling is 3.1 fF.
+
+Loop operating point at 1.98 V and -40 C
+   With gmin and source stepping off, Newton from the loop bench's nodesets
+   failed at ss, 1.98 V, -40 C, res high, even with the core's nodesets set
+   to that crossing's own values. The bench now lets gmin and source
+   stepping follow the nodesets, keeps the transient op off, and prints no
+   phase margin unless the PA conducts and SENSE sits within 1 mV of REFN.
+   The four locked corners converge by Newton alone, and that crossing by
+   gmin stepping.
+
 Benches
 -------
 
@@ -307,11 +350,32 @@ Planted fault in a drawn cell
    now shortens R_S in bias_replica, which stays a schematic, and the short
    unit became the layout fault, which LVS catches.
 
+Planted fault in the drawn replica
+   The same happened again when bias_replica was drawn: the short R_S in its
+   schematic left the typical PA current at 1.021 mA in a copy. The fault now
+   draws R_S at half its length in layout/bias_replica.py, which LVS passes
+   (it does not compare resistor bodies) and which takes the PA current to
+   1.944 mA at tt.
+
 
 Compliance steps missing from the record
    The compliance deck began to write its steps for the datasheet's plot
    without saving the swept voltage, so ngspice stopped at the write and the
    row went unmeasured in a sign-off run. The deck now saves v(sweep).
+
+Test mode at coarse steps
+   With time steps of 10 ns at ff_hot, 20 ns at tt or 50 ns at ss_cold, the
+   routed sequencer selected the wrong branches, and the pad error read
+   99.99%. The testmode deck keeps a 5 ns limit, and its waits were
+   shortened instead (1 us after each strobe and 3 us after GATE's, as the
+   datasheet's procedure now gives).
+
+Figures that move with the step limit
+   A 20 ns step limit moved the enable settling at ss_cold from 1.578 to
+   1.509 us and the peaks by 5%, an 8 ns limit moved the overstress excursion
+   from 90.45 to 87.76 mV and the trim bench's held settling by 2.5%, and a
+   2 ns limit read GATE's and the PA's ripple 2.5% low. Those decks keep
+   their limits (4 ns, 4 ns, 1 ns at 20 MHz).
 
 Overstress times written too coarsely
    At fs, 1.8 V, 27 C the overstress deck's table, written with six digits,
@@ -320,6 +384,34 @@ Overstress times written too coarsely
 
 Model and test mode
 -------------------
+
+Gate voltage at the end codes
+   A gate probe connected through the whole block run loaded GATE, and a
+   correction with code 32's rg left 0.31% of PA error at code 0, where rg is
+   about 16 kOhm. The probe now sits on a relay that connects it only during
+   its own step.
+
+One enable timing for every code
+   Timing fitted at code 32 alone gave a burst error of 39% at ss_cold and
+   code 0, since the amplifier's larger compensation slews slower at the low
+   codes. The timing is now fitted at each of codes 0, 32 and 63.
+
+One enable state for the outputs and the PA
+   The PA starts 0.4 to 0.8 us after the outputs, because the amplifier
+   waits for RUN and then slews its compensation, and a shared state gave
+   3.97% at ss_cold. The gate line has its own state, fitted on its charge
+   deficit and its 10 to 90% rise, and the figure is 2.45%.
+
+State kept through a short power-down
+   At tt and code 32, OUT0's 2 us burst charge moved by +0.38% after a 2 us
+   gap, +0.13% after 5 us and -0.14% after 20 us against a 10 us gap, and by
+   -0.63% from the operating point. Every measured enable in the model bench
+   now follows the same 5 us of power-down.
+
+Model with EN high from the start
+   The count of enabled time had no operating point when EN was high at time
+   zero, and ngspice stopped on a singular matrix. The count now levels off
+   at 1 ms.
 
 Enable timing fitted to the waveform
    The first fit took the dead time and tau_on from the output's rise. At

@@ -16,8 +16,8 @@ OUTPUTS = [f"i(vl{number})" for number in range(8)]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # enable bench: first edge and its final value
-EDGE = 10e-6
-FINAL = 20e-6
+EDGE = 2e-6
+FINAL = 12e-6
 SPAN = 3e-6
 
 # compliance bench: steps of 2 us from 20 us, read over their last 0.5 us

@@ -307,9 +307,10 @@ def main():
         transistors = fit.burst_figures(finish(whole_run, fit.BURST_STOP))
     except (MeasureError, SimulationError, OSError) as problem:
         print(f"model_bench.py failed: {problem}")
-        if whole_run:
-            whole_run["process"].kill()
         return 1
+    finally:
+        if whole_run and whole_run["process"].poll() is None:
+            whole_run["process"].kill()
 
     compare(behaviour, transistors)
     for number, (branch, name, error) in enumerate(reads, start=1):
