@@ -98,9 +98,10 @@ You need the SKY130 PDK under PDK_ROOT (sky130A), ngspice, Python 3, OpenVAF, Ic
                  # fewer), print the figures and rows, then signoff/pending
     make model   # compile model/bias_gen.va with OpenVAF into build/model/bias_gen.osdi
     make seq     # run the sequencer's stock flow into build/seq and write its netlists there
-    make test    # what CI runs: the pytest tests, the layout, the sequencer's flow and the model
-                 # side by side, then signoff run on signoff/bias.toml, signoff/core.toml,
-                 # signoff/schematic.toml and signoff/crossed.toml side by side, then signoff/pending
+    make test    # what CI runs: the pytest tests, the layout and the model, then signoff run on
+                 # signoff/core.toml, signoff/schematic.toml and signoff/crossed.toml side by side
+                 # with the sequencer's flow, signoff/bias.toml once the flow is done, then
+                 # signoff/pending
 
 `make` runs the saturation bench, then one `signoff sim` of the thirteen whole-circuit benches at tt, which runs them side by side on CORES cores with one ngspice thread each. signoff sim judges each row without the pending list, so `make` exits with a non-zero status while a row that signoff/pending lists is missed at tt (today the outputs' supply ripple); `make test` is the sign-off, which reads the list. With CORES=2, on a machine that other work shared, `make` took 8.5 minutes on 2026-12-20 (970 s of CPU). Its longest runs were testmode (287 s) and model (235 s), so more cores cannot bring it much below five minutes.
 
@@ -117,7 +118,7 @@ Each bench is a plain ngspice deck in benches/ that includes cells/bias_top.spic
 | Bench | What it does | Figures |
 |---|---|---|
 | dc | enables at 1 us and averages the last microsecond of 10 us; the PA is a hundred instances so that every finger draws its own mismatch, and the replica current is read on a 0 V source under the replica's source, through bias_analog | iout0_ua to iout7_ua, iout_ua, ipa_ma, irep_ua, ratio_err_pct, idd_ua, vgate |
-| enable | raises EN after 10 us of power-down and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band, and the peaks within 2 us of each rising edge | settle_us, peak_out_ratio, peak_pa_ratio, peak_gate_v |
+| enable | raises EN after 2 us of power-down, which the run starts in from the powered-down operating point, and again after a 0.2 us gap; benches/settle.py finds the last exit of any sink or the PA current from its 1% band, and the peaks within 2 us of each rising edge | settle_us, peak_out_ratio, peak_pa_ratio, peak_gate_v |
 | startup | ramps VDD in {tramp} with EN tied to VDD, against a run started on the core's operating point | error_pct |
 | compliance | holds the outputs at 0.9 V, then steps them from 0.35 V to 1.5 V in 50 mV steps | dev_pct |
 | powerdown | bias_macro with TEST_EN and STROBE low: averages the VDD current over 5 us after 20 us of power-down, at code 32, the code that leaks most | idd_na |
