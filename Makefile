@@ -11,6 +11,8 @@ MODEL := build/model/bias_gen.osdi
 RECORD ?= $(shell date +%F)
 # cores that make and make test fill with simulations, all of the machine's unless given (make CORES=2)
 CORES ?= $(shell nproc)
+# runs that make test gives the whole circuit's sign-off, twice the cores (see test)
+RUNS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 .PHONY: all sim model layout pictures plots ripple-sweep seq test pytest signoff deps record record-tables record-schematic long-record
 
@@ -88,9 +90,12 @@ signoff: model seq
 # sign-off runs side by side, each to its own verdict in build/signoff/NAME,
 # with the open items printed last. The sequencer's flow runs from the start
 # beside them, and the whole circuit waits only for it, since its rebuilt check
-# reads the flow's netlists. The whole circuit takes every core, since its
-# planted faults share them out at the end; the other three are short and take
-# one core each. Each line of output is prefixed with its configuration.
+# reads the flow's netlists. The whole circuit's runs are single-threaded
+# ngspice processes, and it may start twice as many as there are cores, since
+# its planted faults share its runs out four ways at the end, where the model
+# bench's fault would otherwise run its corners two at a time on an idle
+# machine. The other three are short and take one core each. Each line of
+# output is prefixed with its configuration.
 test:
 	@mkdir -p build/test; rm -f build/test/*.status; \
 	$(MAKE) --no-print-directory seq > build/test/seq.log 2>&1 & flow=$$!; \
@@ -100,7 +105,7 @@ test:
 	{ signoff run $(CROSSED_CONFIG) -j 1; echo $$? > build/test/crossed.status; } 2>&1 | sed -u 's/^/[crossed] /' & \
 	if wait $$flow; then \
 		sed 's/^/[seq] /' build/test/seq.log; \
-		{ signoff run $(CONFIG) -j $(CORES); echo $$? > build/test/bias.status; } 2>&1 | sed -u 's/^/[bias] /'; \
+		{ signoff run $(CONFIG) -j $(RUNS); echo $$? > build/test/bias.status; } 2>&1 | sed -u 's/^/[bias] /'; \
 	else \
 		sed 's/^/[seq] /' build/test/seq.log; echo "== make seq failed, so signoff/bias.toml was not run"; \
 	fi; \
