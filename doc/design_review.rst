@@ -4,7 +4,7 @@ Design review
 The plan of the bias generator was reviewed twice before and during the first
 circuit, and the first circuit was reviewed once more before its core and
 mirror array were drawn. The completed specification and the plan of the
-stages after it were reviewed last, and their findings U1 to U6 and V1 to V5
+stages after it were reviewed last, and their findings U1 to U7 and V1 to V5
 close this page with their own runs. The first review found R1 to R8 and the plan was
 changed before any design work. The second review found three more cases, S1
 to S3, which were checked by simulation in the first circuit. The review of
@@ -443,6 +443,13 @@ the scratch sweep named in the crossings table below.
      - medium
      - Left to the stage that draws the replica loop.
      - not covered yet
+   * - U7
+     - The datasheet said a trim code change settles within 0.1 us, which a
+       large change misses, and bounded no STROBE edge, though slow edges
+       step the sequencer more than once.
+     - low
+     - Both pin rules mended.
+     - no bench
 
 The twelve crossings of the review, the U2 crossing and sf, 1.98 V, -40 C,
 res low were run again on the repaired circuit with the enable, overstress and

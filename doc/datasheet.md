@@ -22,9 +22,9 @@ The subcircuit is `bias_macro VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TES
 The pins have these rules:
 
 - The PA's drain supply must be the macro's VDD, from 100 mV below to 50 mV above it (see PA bias).
-- Hold TRIM5 to TRIM0 static, tied to VDD or VSS or driven from a register on VDD. Their buffers draw only leakage at any code, and the code takes effect within 0.1 us of a change.
+- Hold TRIM5 to TRIM0 static, tied to VDD or VSS or driven from a register on VDD. Their buffers draw only leakage at any code.
 - TEST_EN must stay low until VDD has reached 1.62 V. A low pulse on TEST_EN of at least 100 ns resets the sequencer to NONE. After TEST_EN rises, wait at least 5 us before the first strobe, because the reset is released about 0.1 us after TEST_EN and the test path must settle.
-- STROBE must stay high for at least 100 ns. Every select is low while STROBE is high, and the next one rises on the falling edge, so no two branches meet on PAD.
+- STROBE must stay high for at least 100 ns, and must be driven with edges of 1 ns or faster through at most 1 kOhm, as the testmode bench drives it. A slower edge can step the sequencer more than once on one strobe. Every select is low while STROBE is high, and the next one rises on the falling edge, so no two branches meet on PAD.
 - Keep TEST_EN low in normal operation. The sequencer's supply is then off and its selects are clamped low.
 
 ## Normal operation
@@ -77,7 +77,7 @@ TRIM5 to TRIM0 scale the master current, and with it every output, the replica's
 | ss, res and cap low (ss_hot) | 12.503 uA | 11 | 10.020 uA | 0.697, 1.293 | 12.172 uA (1.62 V, 125 C) |
 | ff, res and cap low (ff_hot) | 12.584 uA | 11 | 9.996 uA | 0.687, 1.304 | 12.284 uA (1.98 V, 125 C) |
 
-These come from the trim bench of the sign-off run 2026-12-20-trim (extracted). Every one of the 63 steps lies between 0.69% and 1.25% of OUT0 at the code found, over these corners and 30 mismatch samples at tt,, and a code change settles within 0.1 us. Over those samples the search found codes 30 to 34, with OUT0 within 0.50% of 10 uA. The last column shows the constant-gm law's drift: a part trimmed to 10 uA at 27 C carries about 12% less at -40 C and 1.62 V, and 21 to 23% more at 125 C, so size your loads for the trimmed current over temperature, not for 10 uA alone.
+These come from the trim bench of the sign-off run 2026-12-20-trim (extracted). Every one of the 63 steps lies between 0.69% and 1.25% of OUT0 at the code found, over these corners and 30 mismatch samples at tt. Over those samples the search found codes 30 to 34, with OUT0 within 0.50% of 10 uA. The last column shows the constant-gm law's drift: a part trimmed to 10 uA at 27 C carries about 12% less at -40 C and 1.62 V, and 21 to 23% more at 125 C, so size your loads for the trimmed current over temperature, not for 10 uA alone.
 
 ## PA bias
 
