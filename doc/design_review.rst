@@ -445,10 +445,10 @@ the scratch sweep named in the crossings table below.
      - not covered yet
    * - U7
      - The datasheet said a trim code change settles within 0.1 us, which a
-       large change misses, and bounded no STROBE edge, though slow edges
-       step the sequencer more than once.
+       large change misses, and bounded no STROBE edge; slow ones step the
+       sequencer more than once.
      - low
-     - Both pin rules mended.
+     - Pin rules and Trim section mended.
      - no bench
 
 The twelve crossings of the review, the U2 crossing and sf, 1.98 V, -40 C,
